@@ -1,0 +1,33 @@
+# nep-monitor-adc
+
+CONFIG := signoff/nep_monitor_adc.toml
+PYTHON ?= python3
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all sim test pytest signoff cputime clean
+
+all: build/sequencer.vvp
+
+# sequencer for ngspice's d_cosim
+build/sequencer.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+# whole channel at the typical corner
+sim: build/sequencer.vvp
+	signoff sim $(CONFIG) channel --corner tt | tee build/sim.log
+
+pytest: build/sequencer.vvp
+	$(PYTHON) -m pytest -q tests
+
+signoff: build/sequencer.vvp
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+# CPU time of the channel bench, one thread
+cputime: build/sequencer.vvp
+	bash scripts/cputime.sh
+
+clean:
+	rm -rf build

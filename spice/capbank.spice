@@ -1,0 +1,154 @@
+* nep-monitor-adc capacitor bank
+
+.subckt capbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt
+
+* unit capacitors, top plate first
+* Cu 0.60 pF: 20 x 20 um at 1.5 fF/um2
+xc1 t1 b1 cap_cmim w=20u l=20u
+xc2 t2 b2 cap_cmim w=20u l=20u
+xc3 t3 vref2 cap_cmim w=20u l=20u
+xc4 t4 vref2 cap_cmim w=20u l=20u
+xc5 t5 b5 cap_cmim w=20u l=20u
+xc6 t6 b6 cap_cmim w=20u l=20u
+
+* control drivers
+xdchg chg chg_b chg_d vdd vss capbank_driver
+xdeq eq eq_b eq_d vdd vss capbank_driver
+xdpark park park_b park_d vdd vss capbank_driver
+xdshp shp shp_b shp_d vdd vss capbank_driver
+xdshn shn shn_b shn_d vdd vss capbank_driver
+xdjp jp jp_b jp_d vdd vss capbank_driver
+xdjn jn jn_b jn_d vdd vss capbank_driver
+
+* discharge decode
+xialt alt alt_b vdd vss capbank_inverter
+xialt2 alt_b alt_d vdd vss capbank_inverter
+xgdp1 dp alt_b dp1_b dp1_d vdd vss capbank_decode
+xgdp2 dp alt_d dp2_b dp2_d vdd vss capbank_decode
+xgdn5 dn alt_b dn5_b dn5_d vdd vss capbank_decode
+xgdn6 dn alt_d dn6_b dn6_d vdd vss capbank_decode
+
+* share switches
+xs13 t1 t3 shp_d shp_b vdd vss capbank_switch
+xs24 t2 t4 shp_d shp_b vdd vss capbank_switch
+xs53 t5 t3 shn_d shn_b vdd vss capbank_switch
+xs64 t6 t4 shn_d shn_b vdd vss capbank_switch
+
+* park and charge switches
+xp3 t3 sum park_d park_b vdd vss capbank_switch
+xp4 t4 sum park_d park_b vdd vss capbank_switch
+xp1 t1 sum chg_d chg_b vdd vss capbank_switch
+xp2 t2 sum chg_d chg_b vdd vss capbank_switch
+xp5 t5 sum chg_d chg_b vdd vss capbank_switch
+xp6 t6 sum chg_d chg_b vdd vss capbank_switch
+
+* join switches
+xj12 t1 t2 jp_d jp_b vdd vss capbank_switch
+xj56 t5 t6 jn_d jn_b vdd vss capbank_switch
+
+* discharge switches
+xd1 t1 vref2 dp1_d dp1_b vdd vss capbank_switch
+xd2 t2 vref2 dp2_d dp2_b vdd vss capbank_switch
+xd5 t5 vref2 dn5_d dn5_b vdd vss capbank_switch
+xd6 t6 vref2 dn6_d dn6_b vdd vss capbank_switch
+
+* Give T's tops a fourth, always-off switch so that every top plate carries four.
+xdum3 t3 vref2 vss vdd vdd vss capbank_switch
+xdum4 t4 vref2 vss vdd vdd vss capbank_switch
+
+* bottom plate switches
+xbn1 b1 vrefn chg_d chg_b vdd vss capbank_bottom
+xbn2 b2 vrefn chg_d chg_b vdd vss capbank_bottom
+xbp5 b5 vrefp chg_d chg_b vdd vss capbank_bottom
+xbp6 b6 vrefp chg_d chg_b vdd vss capbank_bottom
+xbe1 b1 vref2 eq_d eq_b vdd vss capbank_equalize
+xbe2 b2 vref2 eq_d eq_b vdd vss capbank_equalize
+xbe5 b5 vref2 eq_d eq_b vdd vss capbank_equalize
+xbe6 b6 vref2 eq_d eq_b vdd vss capbank_equalize
+
+* estimated wire loads
+xw1 t1 vss cparasitic c=5f
+xw2 t2 vss cparasitic c=5f
+xw3 t3 vss cparasitic c=5f
+xw4 t4 vss cparasitic c=5f
+xw5 t5 vss cparasitic c=5f
+xw6 t6 vss cparasitic c=5f
+xwb1 b1 vss cparasitic c=3f
+xwb2 b2 vss cparasitic c=3f
+xwb5 b5 vss cparasitic c=3f
+xwb6 b6 vss cparasitic c=3f
+xwchg chg_d vss cparasitic c=10f
+xwchgb chg_b vss cparasitic c=10f
+xweq eq_d vss cparasitic c=5f
+xweqb eq_b vss cparasitic c=5f
+xwpark park_d vss cparasitic c=4f
+xwparkb park_b vss cparasitic c=4f
+xwshp shp_d vss cparasitic c=4f
+xwshpb shp_b vss cparasitic c=4f
+xwshn shn_d vss cparasitic c=4f
+xwshnb shn_b vss cparasitic c=4f
+xwjp jp_d vss cparasitic c=2f
+xwjpb jp_b vss cparasitic c=2f
+xwjn jn_d vss cparasitic c=2f
+xwjnb jn_b vss cparasitic c=2f
+xwdp1 dp1_d vss cparasitic c=2f
+xwdp1b dp1_b vss cparasitic c=2f
+xwdp2 dp2_d vss cparasitic c=2f
+xwdp2b dp2_b vss cparasitic c=2f
+xwdn5 dn5_d vss cparasitic c=2f
+xwdn5b dn5_b vss cparasitic c=2f
+xwdn6 dn6_d vss cparasitic c=2f
+xwdn6b dn6_b vss cparasitic c=2f
+.ends capbank
+
+* top-plate transmission gate
+.subckt capbank_switch a b en en_b vdd vss
+* 10 um each, 5 odd fingers so both terminals match: 0.71 kohm worst at tt, 0.1 to 1.1 V
+xn a en b vss sg13_lv_nmos w=10u l=0.13u ng=5
+xp a en_b b vdd sg13_lv_pmos w=10u l=0.13u ng=5
+.ends capbank_switch
+
+* bottom-plate transmission gate
+.subckt capbank_bottom a b en en_b vdd vss
+* 4 um each: a reference side only, settles within the 7-tick charge
+xn a en b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+.ends capbank_bottom
+
+* bottom-plate equalize gate
+.subckt capbank_equalize a b en en_b vdd vss
+* 20 um each: in series with the top switch through every share, at VREF2 where a gate is weakest
+xn a en b vss sg13_lv_nmos w=20u l=0.13u ng=4
+xp a en_b b vdd sg13_lv_pmos w=20u l=0.13u ng=4
+.ends capbank_equalize
+
+* buffer, true and complement
+.subckt capbank_driver in out_b out vdd vss
+* small input stage keeps the sequencer's load light
+xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+* up to eight gate pairs, near 0.2 pF: 0.2 ns edges
+xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn3 out_b out vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp3 out_b out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+.ends capbank_driver
+
+* inverter
+.subckt capbank_inverter in out vdd vss
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends capbank_inverter
+
+* enable and select, true and complement
+.subckt capbank_decode en sel out_b out vdd vss
+xn1 nd en mid vss sg13_lv_nmos w=1u l=0.13u
+xn2 mid sel vss vss sg13_lv_nmos w=1u l=0.13u
+xp1 nd en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 nd sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+* one switch pair each
+xn3 out nd vss vss sg13_lv_nmos w=1u l=0.13u
+xp3 out nd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn4 out_b out vss vss sg13_lv_nmos w=1u l=0.13u
+xp4 out_b out vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends capbank_decode

@@ -1,0 +1,72 @@
+* nep-monitor-adc channel
+
+.subckt channel vdd vss pd vref2 vrefp vrefn tpin atest
++ cal rst intg dump samp chg eq park shp shn jp jn dp dn alt cmp inj atg ped dec
+
+* blocks
+xbias vdd vss vbn vbp vcn vcp bias
+xota vdd vss vref2 sum out cal vbn vbp vcn vcp ota
+xbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt capbank
+xcomp vdd vss out v0 cmp dec comparator
+xinj vdd vss sum tpin vrefn inj injector
+
+* integrator capacitors
+* Cf 1.00 pF: 25.76 um square, area plus perimeter terms
+xcf out sum cap_cmim w=25.76u l=25.76u
+* CL 1.00 pF: noise bandwidth at the decisions
+xcl out vss cap_cmim w=25.76u l=25.76u
+
+* reset and photodiode switches
+xrst out sum rst vdd vss channel_switch
+xintg pd sum intg vdd vss channel_switch
+xdump pd vref2 dump vdd vss channel_switch
+
+* CDS hold
+* 2 kohm rppd: 8 ns with the hold capacitor, 3.7 time constants in the sample window
+xrhold out hold_r vss rppd w=0.5u l=3.8u
+xsamp hold_r v0 samp vdd vss channel_switch
+* hold 2.00 pF: kT/C of 0.05 fC at SUM
+xchold v0 vss cap_cmim w=36.45u l=36.45u
+
+* pedestal
+* Stepped down after the V0 sample so that a zero burst reads about 34 codes and
+* a comparator offset of either sign never clips weak bursts at code 0.
+* 20 fF: 3.6 um square, 20 fC for the 1.0 V step
+xcped sum ped_plate cap_cmim w=3.6u l=3.6u
+xpedbuf ped ped_b vdd vss channel_inverter
+xpedbuf2 ped_b ped_drv vdd vss channel_inverter
+* plate driver between the references: PMOS passes VREFP, NMOS passes VREFN
+xpedp ped_plate ped_drv vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
+xpedn ped_plate ped_drv vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+
+* analog test pin
+xatg out atest_r atg vdd vss channel_switch
+* 100 kohm rhigh: isolates a 50 pF tester load from OUT
+xratest atest_r atest vss rhigh w=0.5u l=36.5u
+
+* estimated wire loads
+xwsum sum vss cparasitic c=50f
+xwout out vss cparasitic c=50f
+xwv0 v0 vss cparasitic c=20f
+xwpd pd vss cparasitic c=20f
+xwhr hold_r vss cparasitic c=5f
+xwat atest_r vss cparasitic c=5f
+xwped ped_plate vss cparasitic c=3f
+.ends channel
+
+* transmission gate with its own driver
+.subckt channel_switch a b en vdd vss
+xbuf1 en en_b vdd vss channel_inverter
+xbuf2 en_b en_d vdd vss channel_inverter
+* 2u/4u: about 1 kohm mid-rail at tt, small injection on SUM
+xn a en_d b vss sg13_lv_nmos w=2u l=0.13u
+xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u
+xwd en_d vss cparasitic c=2f
+xwb en_b vss cparasitic c=2f
+.ends channel_switch
+
+* minimum inverter
+.subckt channel_inverter a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends channel_inverter

@@ -1,0 +1,67 @@
+* nep-monitor-adc comparator
+
+.subckt comparator vdd vss in ref clk dec
+
+* clock buffer
+xnc1 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpc1 clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* tail and four precharge gates
+xnc2 clk_i clk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xpc2 clk_i clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* input pair and tail
+xfront vdd vss in ref clk_i int_p int_n comparator_input
+
+* latch
+xnl1 out_a out_b int_p vss sg13_lv_nmos w=4u l=0.13u ng=2
+xnl2 out_b out_a int_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpl1 out_a out_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpl2 out_b out_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* precharge
+xpr1 out_a clk_i vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpr2 out_b clk_i vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpr3 int_p clk_i vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpr4 int_n clk_i vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* Buffer both latch outputs before the hold latch: a gate of the hold latch loads
+* out_a and out_b unequally in its two states, which gave the strobe a memory.
+xns1 set out_a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps1 set out_a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns2 clear out_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps2 clear out_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* hold latch, set when out_a falls (in above ref)
+xno1 hold clear hold_b vdd vss comparator_nor
+xno2 hold_b set hold vdd vss comparator_nor
+
+* output buffer, with a matching load on the other side
+xnb1 dec hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpb1 dec hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnb2 spare hold vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpb2 spare hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire loads
+xwip int_p vss cparasitic c=3f
+xwin int_n vss cparasitic c=3f
+xwoa out_a vss cparasitic c=3f
+xwob out_b vss cparasitic c=3f
+xwclk clk_i vss cparasitic c=5f
+xwdec dec vss cparasitic c=5f
+.ends comparator
+
+* input pair and tail
+.subckt comparator_input vdd vss in ref clk int_p int_n
+xn1 int_p in tail vss sg13_lv_nmos w=16u l=0.2u ng=8
+xn2 int_n ref tail vss sg13_lv_nmos w=16u l=0.2u ng=8
+xn0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xwt tail vss cparasitic c=3f
+.ends comparator_input
+
+* two-input nor
+.subckt comparator_nor out a b vdd vss
+xn1 out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn2 out b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 out b mid vdd sg13_lv_pmos w=2u l=0.13u
+.ends comparator_nor
