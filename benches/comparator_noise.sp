@@ -44,7 +44,9 @@ let out_mean = (v(xdut.out_a) + v(xdut.out_b)) / 2
 meas tran t_clk when v(clk)=$&half rise=1
 meas tran t_latch when out_mean=$&latch_level fall=1
 let window = t_latch - t_clk
+let window_ns = window * 1e9
 set window_s = "$&window"
+set window_text = "$&window_ns"
 
 * input-referred density over the window
 delete all
@@ -59,7 +61,7 @@ let sigma_mv = sqrt(variance[length(variance) - 1]) * 1e3
 let white_nv = inoise_spectrum[length(inoise_spectrum) - 41] * 1e9
 
 * report
-echo "window_ns = $&window"
+echo "window_ns = $window_text"
 echo "white_density_nv = $&white_nv"
 echo "noise_mv_rms = $&sigma_mv"
 .endc

@@ -47,6 +47,8 @@ module sequencer (
   // Synchronise start and test_en
   logic [1:0] start_sync;
   logic [1:0] test_sync;
+  logic       start_seen;
+  logic       test_seen;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -56,6 +58,9 @@ module sequencer (
       start_sync <= {start_sync[0], start};
       test_sync  <= {test_sync[0], test_en};
     end
+
+  assign start_seen = start_sync[1];
+  assign test_seen  = test_sync[1];
 
   // Track the frame position
   logic       running;
@@ -71,9 +76,9 @@ module sequencer (
   logic [7:0] tick_next;
   logic [3:0] step_next;
 
-  // START is sampled high at clock edge n, reaches start_sync[1] at edge n+1,
+  // START is sampled high at clock edge n, reaches start_seen at edge n+1,
   // and tick 0 of a frame from idle begins at edge n+2 (two clock periods).
-  assign request      = pending | start_sync[1];
+  assign request      = pending | start_seen;
   assign frame_begins = request & (!running | tick == LAST_TICK);
 
   always_comb begin
@@ -82,7 +87,7 @@ module sequencer (
     tick_next    = tick + 8'd1;
     if (frame_begins) begin
       running_next = 1'b1;
-      test_next    = test_sync[1];
+      test_next    = test_seen;
       tick_next    = 8'd0;
     end else if (!running || tick == LAST_TICK) begin
       running_next = 1'b0;
@@ -146,10 +151,13 @@ module sequencer (
   // The strobe tick's decision is taken straight from dec, because the next
   // bit's first share tick is registered at the same edge that samples it.
   logic [8:0] decisions;
+  logic       last_decision;
   logic       choice;
   logic       bit_begins;
 
-  assign choice     = cmp ? dec : decisions[0];
+  assign last_decision = decisions[0];
+
+  assign choice     = cmp ? dec : last_decision;
   assign bit_begins = share && step_next == 4'd0;
 
   // Count discharges per reservoir

@@ -12,6 +12,11 @@ xpc2 clk_i clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * input pair and tail
 xfront vdd vss in ref clk_i int_p int_n comparator_input
 
+* Load the integration nodes with 38 fF each: the window lengthens from 0.21 ns and
+* the input-referred noise falls as its square root.
+xci1 int_p vss cap_cmim w=7u l=7u
+xci2 int_n vss cap_cmim w=7u l=7u
+
 * latch
 xnl1 out_a out_b int_p vss sg13_lv_nmos w=4u l=0.13u ng=2
 xnl2 out_b out_a int_n vss sg13_lv_nmos w=4u l=0.13u ng=2
