@@ -4,7 +4,7 @@ nep-monitor-adc channel, seven frames after reset
 
 * frame timing
 * tick 0 of frame 1 begins on the clock edge at tfr (reset release, then the START synchroniser)
-.param tclk=5n trst=101n tfr=117.5n tframe=1u
+.param tclk=5n trst=101n tfr=122.5n tframe=1u
 * burst charges of frames 1 to 6, then the test frame
 .param q1=490f q2=10f q3=298f q4=106f q5=394f q6=202f
 * each burst is a trapezoid inside INT (ticks 32-111): 1 ns edges, 384 ns top, so its charge is I x 385 ns

@@ -98,7 +98,8 @@ let pm1 = 180+ph1
 let pm2 = 180+ph2
 let pm3 = 180+ph3
 let pm4 = 180+ph4
-echo unity_integrate_mhz = $&{f1/1e6}
+let f1mhz = f1/1e6
+echo unity_integrate_mhz = $&f1mhz
 echo pm_integrate_deg = $&pm1
 echo pm_transfer_deg = $&pm2
 echo pm_calibrate_deg = $&pm4

@@ -12,7 +12,7 @@ xpc2 clk_i clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * input pair and tail
 xfront vdd vss in ref clk_i int_p int_n comparator_input
 
-* Load the integration nodes with 38 fF each: the window lengthens from 0.21 ns and
+* Load the integration nodes with 75 fF each: the window at tt lengthens from 0.21 to 0.42 ns and
 * the input-referred noise falls as its square root.
 xci1 int_p vss cap_cmim w=7u l=7u
 xci2 int_n vss cap_cmim w=7u l=7u
@@ -56,7 +56,10 @@ xwdec dec vss cparasitic c=5f
 .ends comparator
 
 * input pair and tail
+* NMOS pair for inputs near VREF2. Each input loads its source with 14 fF in reset
+* and 37 fF during evaluation (tt, at balance), plus the kickback of each strobe.
 .subckt comparator_input vdd vss in ref clk int_p int_n
+* 16 um: 3.0 nV/rtHz white at the evaluation bias, 0.11 mV rms over the window at tt
 xn1 int_p in tail vss sg13_lv_nmos w=16u l=0.2u ng=8
 xn2 int_n ref tail vss sg13_lv_nmos w=16u l=0.2u ng=8
 xn0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4
