@@ -20,7 +20,7 @@ xpd sum vref2 cparasitic c=0.5p
 xcws sum 0 cparasitic c=70f
 
 * charge ramp, out up to 0.88 V then down to 0.28 V
-ipd sum 0 pwl(0 0 400n 0 410n -0.28u 1.4u -0.28u 1.41u 0 1.5u 0 1.51u 0.3u 3.51u 0.3u 3.52u 0)
+ipd 0 sum pwl(0 0 400n 0 410n -0.28u 1.4u -0.28u 1.41u 0 1.5u 0 1.51u 0.3u 3.51u 0.3u 3.52u 0)
 
 .control
 set num_threads=1
@@ -32,6 +32,14 @@ meas tran vs find v(sum) at=350n
 meas tran vr find v(vref2) at=350n
 let residual = abs(vs - vr)*1e3
 echo residual_offset_mv = $&residual
+
+* stop when the ramp misses either end of the swing
+meas tran vtop max v(out) from=1.4u to=1.6u
+meas tran vbottom min v(out) from=3.4u to=3.6u
+if vtop < 0.861 or vbottom > 0.299
+  echo error: output spans $&vbottom to $&vtop V, short of 0.30 to 0.86 V
+  quit 1
+end
 
 * gain from 20 mV output steps on the falling ramp
 let gmin = 1e9

@@ -111,10 +111,14 @@ module sequencer_tb;
                     || (t >= 156 && t < 196 && (t - 156) % 8 == 7);
   endfunction
 
+  function automatic string mode_name(input bit test);
+    return test ? "test" : "normal";
+  endfunction
+
   task automatic expect_output(input int index, input bit expected);
     if (now[index] !== expected)
       fail($sformatf("%s is %b at tick %0d of a %s frame", names[index], now[index], tick,
-                     frame_test ? "test" : "normal"));
+                     mode_name(frame_test)));
   endtask
 
   initial previous = 19'd0;
@@ -205,9 +209,13 @@ module sequencer_tb;
         if (effective < 0.0) expected = 0;
         if (expected > 1023) expected = 1023;
         result_code[frame_id] = code;
+        if ($test$plusargs("verbose"))
+          $display("sequencer_tb: frame %0d, %.2f fC, %s, offset %.1f mV, code %0d, expected %0d",
+                   frame_id, frame_charge, mode_name(frame_test), frame_offset, code,
+                   expected);
         if (code > expected + 1 || code + 1 < expected)
           fail($sformatf("code %0d for %.2f fC (%s, offset %.1f mV), expected %0d", code,
-                         frame_charge, frame_test ? "test" : "normal", frame_offset, expected));
+                         frame_charge, mode_name(frame_test), frame_offset, expected));
       end
     end
     previous = now;
@@ -220,18 +228,42 @@ module sequencer_tb;
   endtask
 
   task automatic wait_tick(input int target);
-    while (tick != target) @(negedge clk);
+    int waited;
+    waited = 0;
+    while (tick != target && waited < 400) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (tick != target) fail($sformatf("tick %0d never came", target));
   endtask
 
   task automatic wait_frame();
-    int begins;
+    int begins, waited;
     begins = observed_begin;
-    while (observed_begin == begins) @(negedge clk);
+    waited = 0;
+    while (observed_begin == begins && waited < 450) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (observed_begin == begins) fail("no frame began after a request");
   endtask
 
   task automatic wait_idle();
-    while (!(tick >= 200 && predicted_begins.size() == 0 && plan_id.size() == 0 && cal))
+    int waited;
+    waited = 0;
+    while (!(tick >= 200 && predicted_begins.size() == 0 && plan_id.size() == 0 && cal)
+           && waited < 2000) begin
       @(negedge clk);
+      waited++;
+    end
+    if (waited >= 2000) begin
+      fail("sequencer did not return to idle with its requests served");
+      predicted_begins.delete();
+      plan_charge.delete();
+      plan_offset.delete();
+      plan_test.delete();
+      plan_id.delete();
+    end
     repeat (20) @(negedge clk);
   endtask
 
@@ -242,15 +274,15 @@ module sequencer_tb;
     int seed;
     int offset_ids [0:1][0:3];
     real offsets [0:1];
-    real weak [0:3];
+    real bursts [0:3];
 
     seed = 7;
     offsets[0] = 6.0;
     offsets[1] = -6.0;
-    weak[0] = 0.0;
-    weak[1] = 2.0;
-    weak[2] = 5.0;
-    weak[3] = 500.0;
+    bursts[0] = 0.0;
+    bursts[1] = 2.0;
+    bursts[2] = 5.0;
+    bursts[3] = 500.0;
 
     $display("sequencer_tb: reset");
     repeat (10) @(negedge clk);
@@ -309,7 +341,7 @@ module sequencer_tb;
     $display("sequencer_tb: comparator offsets");
     for (int s = 0; s <= 1; s++)
       for (int k = 0; k <= 3; k++) begin
-        offset_ids[s][k] = request_frame(weak[k], offsets[s], 1'b0);
+        offset_ids[s][k] = request_frame(bursts[k], offsets[s], 1'b0);
         pulse_start();
         wait_frame();
         wait_idle();
@@ -317,12 +349,12 @@ module sequencer_tb;
     for (int s = 0; s <= 1; s++) begin
       for (int k = 0; k <= 2; k++) begin
         if (result_code[offset_ids[s][k]] <= 0)
-          fail($sformatf("%.0f fC at %.0f mV offset reads code %0d", weak[k], offsets[s],
+          fail($sformatf("%.0f fC at %.0f mV offset reads code %0d", bursts[k], offsets[s],
                          result_code[offset_ids[s][k]]));
         for (int m = 0; m < k; m++)
           if (result_code[offset_ids[s][k]] == result_code[offset_ids[s][m]])
             fail($sformatf("%.0f fC and %.0f fC read the same code at %.0f mV offset",
-                           weak[m], weak[k], offsets[s]));
+                           bursts[m], bursts[k], offsets[s]));
       end
       if (result_code[offset_ids[s][3]] >= 1023 || result_code[offset_ids[s][3]] < 0)
         fail($sformatf("500 fC at %.0f mV offset reads code %0d", offsets[s],
