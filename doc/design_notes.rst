@@ -37,3 +37,8 @@ First whole-channel run
 -----------------------
 
 The first run of the channel bench at tt (``make sim``) produced codes in every frame but not the right ones (frames 1 to 7 read 255, 0, 384, 63, 512, 224, 448), so fit_error_lsb was 308. The cause is not found yet; the codes' regular bit patterns point at the decision path between the comparator and the sequencer or at the reservoir charge, and the next step is to probe OUT, V0 and dec in each bit of frame 1.
+
+Bias start-up bench
+-------------------
+
+The first start-up bench passed with the start-up device's gate tied to vss, for two reasons. Its settling measure used ``>`` in a ``let``, which the ngspice control language takes as output redirection, so the figure was always 0. The 10 us ramp also started the core without help, because leakage and the ramp's displacement currents pushed it out of its zero-current state near 0.65 V at tt. The comparisons now use ``gt``, and the bench adds a 100 us ramp, a brown-out to 0.3 V and a core at rest at full supply with its gates held at their off levels for the operating point. Without its start-up the core now needs 8.5 us at tt and never starts at slow, while the real start-up restores the current within 0.1 us at every corner.
