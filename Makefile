@@ -4,7 +4,7 @@ CONFIG := signoff/nep_monitor_adc.toml
 PYTHON ?= python3
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all sim test pytest signoff cputime clean
+.PHONY: all sim test pytest signoff cputime citime clean
 
 all: build/sequencer.vvp
 
@@ -25,9 +25,13 @@ signoff: build/sequencer.vvp
 
 test: pytest signoff
 
-# CPU time of the channel bench, one thread
+# CPU time of one frame at tt and slow, one thread each
 cputime: build/sequencer.vvp
-	bash scripts/cputime.sh
+	$(PYTHON) scripts/cputime.py
+
+# wall time of the whole test
+citime: build/sequencer.vvp
+	$(PYTHON) scripts/cputime.py --test
 
 clean:
 	rm -rf build

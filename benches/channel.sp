@@ -51,7 +51,9 @@ ctest test_a 0 50f
 
 * sequencer through d_cosim
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=1e-12
-.model tobits adc_bridge in_low={vdd/2-0.05} in_high={vdd/2+0.05} rise_delay=1e-12 fall_delay=1e-12
+* One threshold for both levels: a band between them gives X on every clock edge, and Icarus
+* counts 0 to X and X to 1 as two rising edges, so the sequencer skipped ticks.
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model todrive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p
 aadc [clk_a rstn_a start_a test_a dec] [clk_d rstn_d start_d test_d dec_d] tobits
 aseq [clk_d rstn_d start_d test_d dec_d]

@@ -33,10 +33,15 @@ Plate parasitics
 
 Four 10 um transmission gates put about 48 fF on every top plate, so the reservoir step is about 7% below Cu times dV. The code range shrinks by the same share; the pedestal and the full scale still fit at tt.
 
-First whole-channel run
+Skipped sequencer ticks in ngspice
+----------------------------------
+
+The first run of the channel bench at tt produced codes in every frame but not the right ones (255, 0, 384, 63, 512, 224, 448), with fit_error_lsb at 308. Probing the phases showed frames of about 135 clock periods instead of 200. The clock reached Icarus through an adc_bridge with a 0.1 V band between its low and high thresholds, so each rising clock edge passed through X, and Verilog counts both 0 to X and X to 1 as rising edges. Whether the analog time step landed inside the band decided whether a clock edge counted once or twice. The bridge now uses one threshold at VDD/2 for both levels.
+
+First frame after reset
 -----------------------
 
-The first run of the channel bench at tt (``make sim``) produced codes in every frame but not the right ones (frames 1 to 7 read 255, 0, 384, 63, 512, 224, 448), so fit_error_lsb was 308. The cause is not found yet; the codes' regular bit patterns point at the decision path between the comparator and the sequencer or at the reservoir charge, and the next step is to probe OUT, V0 and dec in each bit of frame 1.
+With the clock fixed, frames 3 to 7 converted within 1 LSB of a line, but frame 1 read 820 where about 860 was due, and frame 2 was 2 codes low (fit_error_lsb 33). The hold capacitor floated from power-up at 1.04 V, and the 30 ns CDS window could not pull it to OUT's reset level, because its charge also kicked OUT by 90 mV and the OTA had to recover first. V0 was 24 mV off in frame 1 and 1.3 mV off in frame 2. The sequencer now keeps the sample switch closed in idle and in CAL, so the hold capacitor tracks OUT before every frame. Frame 1 then read 860 and fit_error_lsb fell to 0.8 LSB at tt.
 
 Bias start-up bench
 -------------------

@@ -48,7 +48,7 @@ First review
    * - 7
      - The first frame after reset or within 5 us of the supply ramp starts from arbitrary plate, Cos and hold voltages with the bias still settling.
      - medium
-     - RST_N stays low 5 us after the supply ramp. While it is low the sequencer holds the CAL pattern with every top plate on SUM, so the first frame is valid.
+     - RST_N stays low 5 us after the supply ramp. While it is low the sequencer holds the CAL pattern with every top plate on SUM and the hold capacitor on OUT, so the first frame is valid.
      - The channel bench's first frame (490 fC) directly after reset; row bias_startup; the sequencer reset test.
    * - 8
      - A 50 pF tester pin behind 10 kohm on OUT through the whole INT window drops the loop gain to about 3.

@@ -200,6 +200,8 @@ module sequencer (
     end
 
   // Register the switch phases
+  // The hold capacitor tracks OUT in idle and CAL, so that every V0 sample starts from the
+  // same level. Left floating from power-up, it held the first frame's V0 some 18 mV off.
   logic idle;
   logic [7:0] t;
 
@@ -214,7 +216,7 @@ module sequencer (
       dump  <= 1'b1;
       rst   <= 1'b0;
       intg  <= 1'b0;
-      samp  <= 1'b0;
+      samp  <= 1'b1;
       eq    <= 1'b0;
       shp   <= 1'b0;
       shn   <= 1'b0;
@@ -235,7 +237,7 @@ module sequencer (
       dump  <= idle || test_next || t < 8'd31 || t > 8'd112;
       rst   <= !idle && t >= 8'd9 && t <= 8'd15;
       intg  <= !idle && !test_next && t >= 8'd32 && t <= 8'd111;
-      samp  <= !idle && t >= 8'd17 && t <= 8'd22;
+      samp  <= idle || t <= 8'd7 || (t >= 8'd17 && t <= 8'd22);
       eq    <= !idle && t >= 8'd16 && t <= 8'd198;
       shp   <= !idle && (t == 8'd23 || t == 8'd24 || (share && choice));
       shn   <= share && !choice;

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""CPU time of the channel bench per frame, and wall time of the whole test."""
+import os
+import subprocess
+import sys
+import time
+
+CONFIG = "signoff/nep_monitor_adc.toml"
+SIMULATED_US = 7.12  # the channel deck's transient: reset lead-in and seven 1 us frames
+
+
+def start(corner):
+    log = open(f"build/cputime_{corner}.log", "w")
+    command = ["signoff", "sim", CONFIG, "channel", "--corner", corner]
+    print(f"cputime: starting {' '.join(command)}", flush=True)
+    return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+
+
+def frames():
+    # Run tt and slow side by side, one ngspice thread each
+    running = {start(corner).pid: corner for corner in ("tt", "slow")}
+    results = {}
+    while running:
+        pid, status, usage = os.wait4(-1, 0)
+        corner = running.pop(pid)
+        if os.waitstatus_to_exitcode(status) != 0:
+            sys.exit(f"cputime: channel at {corner} failed, see build/cputime_{corner}.log")
+        results[corner] = usage.ru_utime + usage.ru_stime
+    lines = []
+    for corner in ("tt", "slow"):
+        total = results[corner]
+        lines.append(f"channel_cpu_s_{corner} = {total:.1f}")
+        lines.append(f"frame_cpu_s_{corner} = {total / SIMULATED_US:.1f}")
+    return lines
+
+
+def whole_test():
+    print("cputime: timing make test", flush=True)
+    begin = time.monotonic()
+    result = subprocess.run(["make", "test"], stdout=open("build/citime.log", "w"), stderr=subprocess.STDOUT)
+    minutes = (time.monotonic() - begin) / 60
+    if result.returncode != 0:
+        sys.exit("cputime: make test failed, see build/citime.log")
+    return [f"test_wall_min = {minutes:.1f}", f"cores = {os.cpu_count()}"]
+
+
+def main():
+    os.makedirs("build", exist_ok=True)
+    lines = whole_test() if sys.argv[1:] == ["--test"] else frames()
+    for line in lines:
+        print(line)
+    name = "build/citime.txt" if sys.argv[1:] == ["--test"] else "build/cputime.txt"
+    with open(name, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
