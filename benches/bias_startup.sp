@@ -97,18 +97,25 @@ while case lt 4
     echo error: no average of the bias current in the $label case
     quit 1
   end
+
+  * A core that never starts, or still drifts at the end, has not settled within the run:
+  * its figure is the whole time after the ramp, a lower bound that fails the row.
+  let settled = 1
   if ifinal lt 5u
-    echo error: bias current $&ifinal A in the $label case stayed below 5 uA so the core never started
-    quit 1
+    echo $label case: bias current $&ifinal A stayed below 5 uA, the core did not start within the run
+    let settled = 0
   end
   if abs(iearly - ifinal) gt 0.01*ifinal
-    echo error: bias current still drifting at the end of the $label case
-    quit 1
+    echo $label case: bias current still drifting at the end of the run
+    let settled = 0
   end
 
   * find the last time outside 5% of the final current
   let outside = abs(ib - ifinal) gt 0.05*ifinal
   let tlast = vecmax(time*outside)
+  if settled eq 0
+    let tlast = tend
+  end
   let settle = (tlast - ramp_end)/1u
   if settle lt 0
     let settle = 0
