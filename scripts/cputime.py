@@ -9,6 +9,13 @@ CONFIG = "signoff/nep_monitor_adc.toml"
 SIMULATED_US = 7.12  # the channel deck's transient: reset lead-in and seven 1 us frames
 
 
+def per_frame(cpu_seconds):
+    """CPU seconds per 1 us frame from the channel run's total."""
+    if cpu_seconds <= 0:
+        raise ValueError(f"no CPU time measured ({cpu_seconds} s)")
+    return cpu_seconds / SIMULATED_US
+
+
 def start(corner):
     log = open(f"build/cputime_{corner}.log", "w")
     command = ["signoff", "sim", CONFIG, "channel", "--corner", corner]
@@ -30,7 +37,7 @@ def frames():
     for corner in ("tt", "slow"):
         total = results[corner]
         lines.append(f"channel_cpu_s_{corner} = {total:.1f}")
-        lines.append(f"frame_cpu_s_{corner} = {total / SIMULATED_US:.1f}")
+        lines.append(f"frame_cpu_s_{corner} = {per_frame(total):.1f}")
     return lines
 
 
