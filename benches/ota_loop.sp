@@ -59,6 +59,11 @@ xcl4 out4 0 cap_cmim w=25.77u l=25.77u
 xcwo4 out4 0 cparasitic c=80f
 xres4 sum4 vref4 cap_cmim w=49u l=20u
 xcws4 sum4 0 cparasitic c=70f
+* the hold capacitor tracks OUT in CAL through its resistor and closed switch
+xrh4 out4 hold4_r 0 rppd w=0.5u l=3.8u
+xsn4 hold4_r vdd hold4 0 sg13_lv_nmos w=2u l=0.13u
+xsp4 hold4_r 0 hold4 vdd sg13_lv_pmos w=4u l=0.13u
+xch4 hold4 0 cap_cmim w=36.45u l=36.45u
 
 .control
 set num_threads=1
