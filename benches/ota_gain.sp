@@ -19,38 +19,52 @@ xcwo out 0 cparasitic c=80f
 xpd sum vref2 cparasitic c=0.5p
 xcws sum 0 cparasitic c=70f
 
-* charge ramp, out up to 0.88 V then down to 0.28 V
-ipd 0 sum pwl(0 0 400n 0 410n -0.28u 1.4u -0.28u 1.41u 0 1.5u 0 1.51u 0.3u 3.51u 0.3u 3.52u 0)
+* charge ramp through a copy of Cf
+* The ramp moves OUT by the plate step at every capacitor corner: up to about
+* 0.93 V, down to about 0.25 V and up again, all at 0.34 V/us.
+vramp ramp_src 0 pwl(0 0.6 400n 0.6 1.4u 0.27 1.5u 0.27 3.5u 0.95 3.6u 0.95 5.6u 0.27)
+rramp ramp_src ramp 1k
+xcin ramp sum cap_cmim w=25.77u l=25.77u
 
 .control
 set num_threads=1
 save v(out) v(sum) v(vref2)
-tran 1n 3.6u 0 1n
+tran 1n 5.7u 0 1n
 
 * residual offset at the reset level
+echo measuring the residual offset at 350 ns
 meas tran vs find v(sum) at=350n
 meas tran vr find v(vref2) at=350n
 let residual = abs(vs - vr)*1e3
 echo residual_offset_mv = $&residual
 
-* stop when the ramp misses either end of the swing
-meas tran vtop max v(out) from=1.4u to=1.6u
-meas tran vbottom min v(out) from=3.4u to=3.6u
+* stop when the OTA misses either end of the swing
+meas tran vtop max v(out) from=5.5u to=5.7u
+meas tran vbottom min v(out) from=3.5u to=3.7u
 if vtop < 0.861 or vbottom > 0.299
-  echo error: output spans $&vbottom to $&vtop V, short of 0.30 to 0.86 V
+  echo error: the OTA drives OUT only from $&vbottom to $&vtop V and misses 0.30 or 0.86 V
   quit 1
 end
 
-* gain from 20 mV output steps on the falling ramp
+* gain from 20 mV output steps on the falling and the second rising ramp
+* Measure SUM as a deviation in microvolts, because measured values keep only
+* six digits and a 72 dB step moves SUM by 5 uV. Gate leakage into INM drifts
+* SUM by a few uV/us, so average each step over both ramps to cancel the drift.
+echo measuring the gain in 20 mV steps from 0.86 V down to 0.30 V
+let error_uv = (v(sum) - v(vref2))*1e6
 let gmin = 1e9
 let level = 0.86
 while level > 0.30
   let lower = level - 0.02
-  meas tran ta when v(out)=$&level fall=last
-  meas tran tb when v(out)=$&lower fall=last
-  meas tran sa find v(sum) at=$&ta
-  meas tran sb find v(sum) at=$&tb
-  let g = abs(0.02/(sb - sa))
+  meas tran tfu when v(out)=$&level fall=last
+  meas tran tfl when v(out)=$&lower fall=last
+  meas tran tru when v(out)=$&level rise=last
+  meas tran trl when v(out)=$&lower rise=last
+  meas tran sfu find error_uv at=$&tfu
+  meas tran sfl find error_uv at=$&tfl
+  meas tran sru find error_uv at=$&tru
+  meas tran srl find error_uv at=$&trl
+  let g = abs(0.04e6/((sfl - sfu) + (srl - sru)))
   if g < gmin
     let gmin = g
   end
