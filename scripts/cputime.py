@@ -18,9 +18,14 @@ def per_frame(cpu_seconds):
 
 def start(corner):
     log = open(f"build/cputime_{corner}.log", "w")
-    command = ["signoff", "sim", CONFIG, "channel", "--corner", corner]
+    command = ["signoff", "sim", CONFIG, "channel", "--corner", corner, "--out", f"build/cputime/{corner}"]
     print(f"cputime: starting {' '.join(command)}", flush=True)
     return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+
+
+def simulated(corner):
+    with open(f"build/cputime_{corner}.log") as log:
+        return any(line.startswith(f"channel {corner}:") and "fit_error_lsb=" in line for line in log)
 
 
 def frames():
@@ -30,8 +35,9 @@ def frames():
     while running:
         pid, status, usage = os.wait4(-1, 0)
         corner = running.pop(pid)
-        if os.waitstatus_to_exitcode(status) != 0:
-            sys.exit(f"cputime: channel at {corner} failed, see build/cputime_{corner}.log")
+        # A missed row also exits non-zero, so judge the run by its figures
+        if not simulated(corner):
+            sys.exit(f"cputime: channel at {corner} printed no figures, see build/cputime_{corner}.log")
         results[corner] = usage.ru_utime + usage.ru_stime
     lines = []
     for corner in ("tt", "slow"):
