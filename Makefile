@@ -29,8 +29,9 @@ test: pytest signoff
 cputime: build/sequencer.vvp
 	$(PYTHON) scripts/cputime.py
 
-# wall time of the whole test
-citime: build/sequencer.vvp
+# wall time of the whole CI run
+citime:
+	@mkdir -p build
 	$(PYTHON) scripts/cputime.py --test
 
 clean:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of the channel bench per frame, and wall time of the whole test."""
+"""CPU time of the channel bench per frame, and wall time of the whole CI run."""
 import os
 import subprocess
 import sys
@@ -48,13 +48,14 @@ def frames():
 
 
 def whole_test():
-    print("cputime: timing make test", flush=True)
+    print("cputime: timing .ci/run", flush=True)
     begin = time.monotonic()
-    result = subprocess.run(["make", "test"], stdout=open("build/citime.log", "w"), stderr=subprocess.STDOUT)
+    with open("build/citime.log", "w") as log:
+        result = subprocess.run(["bash", ".ci/run"], stdout=log, stderr=subprocess.STDOUT)
     minutes = (time.monotonic() - begin) / 60
     if result.returncode != 0:
-        sys.exit("cputime: make test failed, see build/citime.log")
-    return [f"test_wall_min = {minutes:.1f}", f"cores = {os.cpu_count()}"]
+        sys.exit("cputime: .ci/run failed, see build/citime.log")
+    return [f"ci_wall_min = {minutes:.1f}", f"cores = {os.cpu_count()}"]
 
 
 def main():

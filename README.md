@@ -43,7 +43,7 @@ You need the `signoff` command installed on the machine: it is the project's sig
 | `make sim` | Simulates the whole channel at tt (seven frames after reset) and prints its codes and figures |
 | `make test` | Runs the measurement tests, then `signoff run signoff/nep_monitor_adc.toml`; this is what .ci/run calls |
 | `make cputime` | Runs the channel bench at tt and slow, one thread each, and prints the CPU time per 1 us frame |
-| `make citime` | Times `make test` as a whole |
+| `make citime` | Runs .ci/run and prints its wall time |
 
 .ci/run installs what the test uses into build/ and runs `make test` from a clean clone.
 
@@ -60,6 +60,19 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 | 32-111 | INT: photodiode (or injector in test mode) on SUM |
 | 112-195 | Ten decisions: bit 1 at tick 115, bits 2-5 of 10 ticks, bits 6-10 of 8 ticks |
 | 196-199 | code[9:0] valid |
+
+## Simulation time
+
+The channel bench simulates 7.12 us (the reset lead-in and seven frames) on one ngspice thread. `make cputime` runs it at tt and slow side by side and divides each run's CPU time by the simulated microseconds. The plan's goal is 1 min a frame.
+
+| Corner | CPU time, whole bench | CPU time per 1 us frame |
+|---|---|---|
+| tt | 611 s | 86 s |
+| slow | 668 s | 94 s |
+
+These figures come from `make cputime` on 2026-12-22 with the circuits of commit a08b01f, on a machine with 8 cores. Both corners miss the 1 min goal, which stays on the pending list.
+
+CI_TIME
 
 ## Documents
 
