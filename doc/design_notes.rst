@@ -83,7 +83,7 @@ CAL settling at the slow corner (open)
 
 At ss, 1.14 V and -40 C, CAL leaves OUT about 3 mV from its final value 40 ns after a 30 mV entry step, and the first OTA left about 2 mV. Both CAL switches sit near 0.6 V, where their transmission gates are weakest (compare the share switches above). An error left at the end of CAL goes directly into r, so the channel's own CAL entry step decides how much this costs.
 
-Operating point of the loop bench (open)
-----------------------------------------
+Operating point of the loop bench
+---------------------------------
 
-In the integrate, transfer and ATEST cases of ota_loop, INM and SUM float. Their DC level, and with it OUT, is set by leakage through the open CAL switches. OUT sits near 0.88 V at tt, 0.68 V at slow and 0.99 V at fast, which is above the swing. With OUT held at 0.30, 0.60 and 0.85 V, the margins are 64 to 66 degrees (integrate) and 72 to 74 degrees (transfer) at every corner. At slow the calibrate case once printed 439.6 degrees, which is 79.6 degrees wrapped by one turn, because the bench does not fold the phase.
+In the integrate, transfer and ATEST cases of ota_loop, INM and SUM floated, so their DC level, and with it OUT, was set by leakage through the open CAL switches. OUT sat near 0.88 V at tt, 0.68 V at slow and 0.99 V at fast, above the swing, and the margins were taken there. At slow the calibrate case once printed 439.6 degrees, which is 79.6 degrees wrapped by one turn. Each open case now closes its loop at DC only, through a 1 GH inductor from OUT to INM with a DC shift in series and another from SUM to VREF2, and runs at OUT levels of 0.30, 0.60 and 0.85 V. The bench prints the worst margin over the three levels and folds each phase into -180 to 180 degrees. The worst integrate margin is 60.4 degrees at tt, 59.9 at slow and 59.6 at fast.

@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with start-up, cascode gate voltages |
-| ota | spice/ota.spice | NMOS-input folded cascode, Cos 4 pF and its calibrate switches |
+| ota | spice/ota.spice | NMOS-input folded cascode with gain-boosted output cascodes, Cos 4 pF and its calibrate switches |
 | capbank | spice/capbank.spice | Six 0.60 pF units, per-unit share, park, join and discharge gates, drivers |
 | comparator | spice/comparator.spice | StrongARM with a hold latch on dec |
 | injector | spice/injector.spice | Cinj 0.25 pF with its plate driven between TPIN and VREFN |
