@@ -32,7 +32,27 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit a29cdcb on 2026-12-22 (`make citime` on a clean clone, which runs .ci/run and with it `signoff run signoff/nep_monitor_adc.toml`). Every figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The verdict of that run is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_tt (fit error, whole channel) | at most 1.5 LSB | 0.6 | | | met |
+| linearity (fit error) | at most 1.5 LSB | 0.6 | 8.0 | 0.6 | pending at slow |
+| test_charge | at most 8 LSB | 1.08 | 2.74 | 0.40 | met |
+| power | at most 1.7 mW | 0.576 | | | met |
+| pm_integrate | at least 55 deg | 60.4 | 59.9 | 59.6 | met |
+| pm_transfer | at least 55 deg | 70.0 | 70.0 | 69.1 | met |
+| pm_calibrate | at least 45 deg | 90.8 | 83.8 | 101 | met |
+| bias_startup | at most 5 us | 0.10 | 0 | 0.09 | met |
+| sequencer_bench (failed checks) | 0 | 0 | | | met |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | met |
+| ota_gain_swing (project row) | at least 72 dB | 86.0 | 91.3 | 81.3 | met |
+| ota_residual_offset (project row) | at most 0.05 mV | 0.009 | 0.020 | 0.025 | met |
+| share_settling (project row) | at most 5e-5 | 4.3e-7 | 7.1e-3 | 0 | pending at slow |
+| comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.110 | 0.083 | 0.137 | met |
+| comparator_decision (project row) | at most 4 ns | 0.83 | 1.52 | 0.57 | met |
+
+The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. In that run the channel at tt read codes 862, 48, 537, 211, 699 and 373 for 490, 10, 298, 106, 394 and 202 fC, and 454 for the test frame. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
 
 ## Use
 
@@ -63,7 +83,7 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 
 ## Simulation time
 
-The channel bench simulates 7.12 us (the reset lead-in and seven frames) on one ngspice thread. `make cputime` runs it at tt and slow side by side and divides each run's CPU time by the simulated microseconds. The plan's goal is 1 min a frame.
+The channel bench simulates 7.12 us (the reset lead-in and seven frames) on one ngspice thread. `make cputime` runs it at tt and slow side by side and divides each run's CPU time by the simulated microseconds. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame.
 
 | Corner | CPU time, whole bench | CPU time per 1 us frame |
 |---|---|---|
@@ -72,7 +92,9 @@ The channel bench simulates 7.12 us (the reset lead-in and seven frames) on one 
 
 These figures come from `make cputime` on 2026-12-22 with the circuits of commit a08b01f, on a machine with 8 cores. Both corners miss the 1 min goal, which stays on the pending list.
 
-CI_TIME
+## CI time
+
+The CI run named under Results took 10.2 min of wall time on 8 cores (`make citime`), of which `make test` took 611 s. The goal is 30 min. The channel bench, run at the three corners side by side, takes most of that time.
 
 ## Documents
 
