@@ -41,12 +41,12 @@ The first run of the channel bench at tt produced codes in every frame but not t
 First frame after reset
 -----------------------
 
-With the clock fixed, frames 3 to 7 converted within 1 LSB of a line, but frame 1 read 820 where about 860 was due, and frame 2 was 2 codes low (fit_error_lsb 33). The hold capacitor floated from power-up at 1.04 V, and the 30 ns CDS window could not pull it to OUT's reset level, because its charge also kicked OUT by 90 mV and the OTA had to recover first. V0 was 24 mV off in frame 1 and 1.3 mV off in frame 2. The sequencer now keeps the sample switch closed in idle and in CAL, so the hold capacitor tracks OUT before every frame. Frame 1 then read 860 and fit_error_lsb fell to 0.8 LSB at tt.
+With the clock fixed, frames 3 to 7 converted within 1 LSB of a line, but frame 1 read 820 where about 860 was due, and frame 2 was 2 codes low (fit_error_lsb 33). The hold capacitor floated from power-up at 1.04 V, and the 30 ns CDS window could not pull it to OUT's reset level, because its charge also kicked OUT by 90 mV and the OTA had to recover first. V0 was 24 mV off in frame 1 and 1.3 mV off in frame 2. The sequencer now keeps the sample switch closed in idle and in CAL, so the hold capacitor tracks OUT before every frame. Frame 1 then read 860 and fit_error_lsb fell to 0.8 LSB at tt. The hold branch now also loads OUT in CAL, so the calibrate case of the loop bench carries it too.
 
 Bias start-up bench
 -------------------
 
-The first start-up bench passed with the start-up device's gate tied to vss, for two reasons. Its settling measure used ``>`` in a ``let``, which the ngspice control language takes as output redirection, so the figure was always 0. The 10 us ramp also started the core without help, because leakage and the ramp's displacement currents pushed it out of its zero-current state near 0.65 V at tt. The comparisons now use ``gt``, and the bench adds a 100 us ramp, a brown-out to 0.3 V and a core at rest at full supply with its gates held at their off levels for the operating point. Without its start-up the core now needs 8.5 us at tt and never starts at slow, while the real start-up restores the current within 0.1 us at every corner.
+The first start-up bench passed with the start-up device's gate tied to vss, for two reasons. Its settling measure used ``>`` in a ``let``, which the ngspice control language takes as output redirection, so the figure was always 0. The 10 us ramp also started the core without help, because leakage and the ramp's displacement currents pushed it out of its zero-current state near 0.65 V at tt. The comparisons now use ``gt``, and the bench adds a 100 us ramp, a brown-out to 0.3 V and a core at rest at full supply with its gates held at their off levels for the operating point. Without its start-up the core now needs 8.5 us at tt and never starts at slow, while the real start-up restores the current within 0.1 us at every corner. At first the planted fault still counted as not caught, because the bench stopped with an error at slow when the core never started, and a run that stops is no catch. A core that does not start, or still drifts at the end, now reads as the whole time after its ramp (131 us for the core at rest), which fails the row.
 
 OTA gain at the ends of the swing
 ---------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it before any circuit was drawn, and again after a second reading of the plan. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the step that will cover it is named and the item stands in ``signoff/pending``.
+The plan was broken by working concrete cases through it before any circuit was drawn, and again after a second reading of the plan. The figures in the failing cases come from those hand-worked cases and small charge models, not from the project's benches. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the step that will cover it is named and the item stands in ``signoff/pending``.
 
 First review
 ------------

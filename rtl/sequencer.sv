@@ -201,7 +201,7 @@ module sequencer (
 
   // Register the switch phases
   // The hold capacitor tracks OUT in idle and CAL, so that every V0 sample starts from the
-  // same level. Left floating from power-up, it held the first frame's V0 some 18 mV off.
+  // same level. Left floating from power-up, it held the first frame's V0 some 24 mV off.
   logic idle;
   logic [7:0] t;
 

@@ -23,20 +23,25 @@ def start(corner):
     return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
 
 
-def simulated(corner):
-    with open(f"build/cputime_{corner}.log") as log:
+def simulated(corner, path):
+    """True when a channel log holds the figure line of that corner."""
+    with open(path) as log:
         return any(line.startswith(f"channel {corner}:") and "fit_error_lsb=" in line for line in log)
 
 
 def frames():
     # Run tt and slow side by side, one ngspice thread each
-    running = {start(corner).pid: corner for corner in ("tt", "slow")}
+    children = [start(corner) for corner in ("tt", "slow")]
+    running = {child.pid: corner for child, corner in zip(children, ("tt", "slow"))}
     results = {}
     while running:
         pid, status, usage = os.wait4(-1, 0)
         corner = running.pop(pid)
         # A missed row also exits non-zero, so judge the run by its figures
-        if not simulated(corner):
+        if not simulated(corner, f"build/cputime_{corner}.log"):
+            for child in children:
+                if child.pid in running:
+                    child.kill()
             sys.exit(f"cputime: channel at {corner} printed no figures, see build/cputime_{corner}.log")
         results[corner] = usage.ru_utime + usage.ru_stime
     lines = []

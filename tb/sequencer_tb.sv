@@ -158,8 +158,8 @@ module sequencer_tb;
         int a, b;
         a = conflicts[k][0];
         b = conflicts[k][1];
-        // The hold tracks OUT with T parked in idle and CAL, both before tick 9
-        if (a == SAMP && b == PARK && tick >= 200)
+        // The hold tracks OUT with T parked in idle and CAL, and lets go as CAL ends
+        if (a == SAMP && b == PARK && (now[CAL] || (previous[CAL] && !now[SAMP])))
           continue;
         if (now[a] && now[b])
           fail($sformatf("%s and %s both high at tick %0d", names[a], names[b], tick));

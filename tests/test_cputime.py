@@ -20,3 +20,19 @@ def test_per_frame_rejects_missing_time():
         cputime.per_frame(0.0)
     with pytest.raises(ValueError):
         cputime.per_frame(-3.0)
+
+
+def test_simulated_finds_the_corner_figures(tmp_path):
+    log = tmp_path / "tt.log"
+    log.write_text("channel tt: code_1=862, fit_error_lsb=0.6, power_mw=0.58\nrow linearity, met\n")
+    assert cputime.simulated("tt", log)
+    # the slow corner's line is not the typical one
+    assert not cputime.simulated("slow", log)
+
+
+def test_simulated_rejects_a_run_without_figures(tmp_path):
+    log = tmp_path / "crash.log"
+    log.write_text("ngspice: error: timestep too small\nchannel tt: code_1=\n")
+    assert not cputime.simulated("tt", log)
+    with pytest.raises(FileNotFoundError):
+        cputime.simulated("tt", tmp_path / "missing.log")
