@@ -1,6 +1,7 @@
 # nep-monitor-adc
 
 CONFIG := signoff/nep_monitor_adc.toml
+CONFIGS := $(CONFIG) signoff/core_parts.toml
 PYTHON ?= python3
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
@@ -20,8 +21,8 @@ sim: build/sequencer.vvp
 pytest: build/sequencer.vvp
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/sequencer.vvp
-	signoff run $(CONFIG)
+signoff: build/sequencer.vvp layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
 
@@ -34,5 +35,24 @@ citime:
 	@mkdir -p build
 	$(PYTHON) scripts/cputime.py --test
 
+# drawn parts of the core, from the kit's PCells
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py
+
+# widths of codes 509 to 514 from single-burst frames at tt and slow, outside CI
+.PHONY: msb-sweep
+msb-sweep: build/sequencer.vvp
+	$(PYTHON) scripts/msb_sweep.py --config benches/sweep.toml $(MSB_SWEEP_ARGS)
+
 clean:
 	rm -rf build
+
+# block benches at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS_OUT ?= build/crossings
+.PHONY: crossings
+crossings:
+	@mkdir -p $(dir $(CROSSINGS_OUT))
+	{ date -u; signoff run benches/crossings.toml -j 2 --out $(CROSSINGS_OUT) 2>&1; echo $$? > $(CROSSINGS_OUT).status; } | tee $(CROSSINGS_OUT).log
+	@exit $$(cat $(CROSSINGS_OUT).status)

@@ -4,22 +4,26 @@ nep-monitor-adc channel, seven frames after reset
 
 * frame timing
 * tick 0 of frame 1 begins on the clock edge at tfr (reset release, then the START synchroniser)
-.param tclk=5n trst=101n tfr=122.5n tframe=1u
+.param tclk=5n trst=301n tfr=322.5n tframe=1u
+* Every node starts at 0 V and the supply and references ramp up in 20 ns. The bootstrap
+* capacitors and the held gates have no operating point of their own, so the run begins
+* at power-up rather than from a DC solution.
+.param tramp=20n
 * burst charges of frames 1 to 6, then the test frame
 .param q1=490f q2=10f q3=298f q4=106f q5=394f q6=202f
 * each burst is a trapezoid inside INT (ticks 32-111): 1 ns edges, 384 ns top, so its charge is I x 385 ns
 .param tburst=384n tedge=1n tarea=385n tin=170n
 
 * supply and references through their pins
-vvdd vdd_s 0 {vdd}
+vvdd vdd_s 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_s vdd 0.5
-vvref2 vref2_s 0 0.6
+vvref2 vref2_s 0 pwl(0 0 {tramp} 0.6)
 rvref2 vref2_s vref2 50
-vvrefp vrefp_s 0 1.1
+vvrefp vrefp_s 0 pwl(0 0 {tramp} 1.1)
 rvrefp vrefp_s vrefp 50
-vvrefn vrefn_s 0 0.1
+vvrefn vrefn_s 0 pwl(0 0 {tramp} 0.1)
 rvrefn vrefn_s vrefn 50
-vtpin tpin_s 0 1.1
+vtpin tpin_s 0 pwl(0 0 {tramp} 1.1)
 rtpin tpin_s tpin 50
 * tester load on the analog test pin
 catest atest 0 50p
@@ -104,7 +108,7 @@ bq6 q6_v 0 v={q6*1e15}
 set num_threads=1
 save v(xch.out) v(xch.v0) v(xch.sum) v(dec) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vdd) v(vref2) v(vrefp) v(vrefn) v(tpin) v(carea) v(tfr_v) v(q1_v) v(q2_v) v(q3_v) v(q4_v) v(q5_v) v(q6_v) i(vvdd) i(vvref2) i(vvrefp) i(vvrefn) i(vtpin)
-tran 0.1n 7.12u 0 1n
+tran 0.1n 7.32u 0 1n uic
 let tfr = v(tfr_v)[0]*1e-9
 let tframe = 1e-6
 

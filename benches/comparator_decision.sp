@@ -23,8 +23,9 @@ xcr ref vss cap_cmim w=25.76u l=25.76u
 vclk clk_s 0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0)
 rclk clk_s clk 100
 
-* comparator, loaded by the sequencer input
-xdut vdd vss in ref clk dec comparator
+* comparator with its preamplifier bias, loaded by the sequencer input
+xbias vdd vss vbn vbp vcn vcp bias
+xdut vdd vss in ref clk dec vbn comparator
 xwdec dec vss cparasitic c=10f
 
 .save v(clk) v(dec)

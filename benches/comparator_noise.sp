@@ -4,16 +4,19 @@ comparator input-referred noise estimate
 .csparam latch_level={vdd - 0.35}
 
 * This is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
-* are silent in transient. The input pair is biased as during evaluation (tail on, drains near
-* the precharge level through noiseless loads), and its input-referred density is averaged over
-* the integration window T: sigma^2 = integral of S(f) sinc^2(pi f T) df, which is S / 2T for
-* white noise. T runs from the strobe to the point where the latch outputs have fallen by a PMOS
-* threshold (0.35 V) and regeneration takes over, taken from a transient of the whole comparator.
+* are silent in transient. The preamplifier drives the latch's input pair, biased as during
+* evaluation (tail on, drains near the precharge level through noiseless loads). The pair's output
+* noise, preamplifier included, is averaged over the integration window T and referred to the
+* input by the DC gain: sigma^2 = integral of S(f) sinc^2(pi f T) df / A^2, which is S / 2T A^2
+* for white noise. T runs from the strobe to the point where the latch outputs have fallen by a
+* PMOS threshold (0.35 V) and regeneration takes over, taken from a transient of the whole
+* comparator.
 
-* supply
+* supply and bias
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
 vss vss 0 0
+xbias vdd vss vbn vbp vcn vcp bias
 
 * whole comparator for the integration window
 vin in_s 0 0.60005
@@ -24,13 +27,14 @@ rref ref_s ref 1k
 xcr ref vss cap_cmim w=25.76u l=25.76u
 vclk clk_s 0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0)
 rclk clk_s clk 100
-xdut vdd vss in ref clk dec comparator
+xdut vdd vss in ref clk dec vbn comparator
 
-* input pair alone, drains held near 1.0 V by noiseless 100 ohm loads
+* preamplifier and latch input pair, drains held near 1.0 V by noiseless 100 ohm loads
 vbias_in pin 0 dc 0.6 ac 1
 vbias_ref pref 0 dc 0.6
 vbias_drain pdrain 0 dc 1.0
-xpair vdd vss pin pref vdd int_p int_n comparator_input
+xpreamp vdd vss pin pref pre_p pre_n vbn comparator_preamp
+xpair vdd vss pre_p pre_n vdd int_p int_n comparator_input
 rload_p int_p pdrain 100 noisy=0
 rload_n int_n pdrain 100 noisy=0
 
@@ -48,17 +52,19 @@ let window_ns = window * 1e9
 set window_s = "$&window"
 set window_text = "$&window_ns"
 
-* input-referred density over the window
+* output noise over the window, referred to the input by the gain at 1 kHz
 delete all
 noise v(int_p,int_n) vbias_in dec 20 1k 100g
 setplot noise1
 let f = frequency
 let x = pi * f * $window_s
 let weight = (sin(x) / x)^2
-let density = inoise_spectrum^2 * weight
+let gain = onoise_spectrum[0] / inoise_spectrum[0]
+let density = onoise_spectrum^2 * weight
 let variance = integ(density)
-let sigma_mv = sqrt(variance[length(variance) - 1]) * 1e3
-let white_nv = inoise_spectrum[length(inoise_spectrum) - 41] * 1e9
+let sigma_mv = sqrt(variance[length(variance) - 1]) / gain * 1e3
+* white density at 10 MHz, point 80 of the sweep
+let white_nv = inoise_spectrum[80] * 1e9
 
 * report
 echo "window_ns = $window_text"

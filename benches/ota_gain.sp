@@ -8,7 +8,10 @@ vref vref2_src 0 0.6
 rref vref2_src vref2 50
 
 * calibrate control, 50 ps edges
-vcal cal 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
+* A long CAL as after idle, then the channel's own CAL of 8 ticks (200 to 240 ns), entered
+* with OUT 30 mV away from where the previous CAL left it, as a frame's end leaves it.
+vcal cal_s 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 200n 0 200.05n {vdd} 240n {vdd} 240.05n 0)
+rcal cal_s cal 1k
 
 * integrator with its loads
 xbias vdd 0 vbn vbp vcn vcp bias
@@ -22,7 +25,7 @@ xcws sum 0 cparasitic c=70f
 * charge ramp through a copy of Cf
 * The ramp moves OUT by the plate step at every capacitor corner: up to about
 * 0.93 V, down to about 0.25 V and up again, all at 0.34 V/us.
-vramp ramp_src 0 pwl(0 0.6 400n 0.6 1.4u 0.27 1.5u 0.27 3.5u 0.95 3.6u 0.95 5.6u 0.27)
+vramp ramp_src 0 pwl(0 0.6 120n 0.6 121n 0.57 300n 0.57 310n 0.6 400n 0.6 1.4u 0.27 1.5u 0.27 3.5u 0.95 3.6u 0.95 5.6u 0.27)
 rramp ramp_src ramp 1k
 xcin ramp sum cap_cmim w=25.77u l=25.77u
 
@@ -31,11 +34,17 @@ set num_threads=1
 save v(out) v(sum) v(vref2)
 tran 1n 5.7u 0 1n
 
-* residual offset at the reset level
-echo measuring the residual offset at 350 ns
-meas tran vs find v(sum) at=350n
-meas tran vr find v(vref2) at=350n
-let residual = abs(vs - vr)*1e3
+* residual offset 50 ns after the channel's own CAL
+echo measuring the residual offset at 290 ns
+meas tran vs find v(sum) at=290n
+meas tran vr find v(vref2) at=290n
+meas tran vstep find v(out) at=199n
+meas tran vcal_end find v(out) at=239n
+let residual_signed = (vs - vr)*1e3
+let residual = abs(residual_signed)
+let entry = (vstep - vcal_end)*1e3
+echo cal_entry_step_mv = $&entry
+echo residual_signed_mv = $&residual_signed
 echo residual_offset_mv = $&residual
 
 * stop when the OTA misses either end of the swing

@@ -35,21 +35,22 @@ xbank vdd vss sum vref2 vrefp vrefn chg eq park shp low low low low low low capb
 
 * The error is the top-plate difference left at the end of the 5 ns tick (40 ns),
 * relative to the difference at its start (35 ns), worst of the pairs C1-C3 and C2-C4.
+* Measure each difference as its own vector in uV, because meas keeps only seven digits of
+* its result and two plate levels near 0.72 V would leave a residual of 0.
 .control
 set num_threads=1
 run
-meas tran v1_start find v(xbank.t1) at=35n
-meas tran v2_start find v(xbank.t2) at=35n
-meas tran v3_start find v(xbank.t3) at=35n
-meas tran v4_start find v(xbank.t4) at=35n
-meas tran v1_end find v(xbank.t1) at=40n
-meas tran v2_end find v(xbank.t2) at=40n
-meas tran v3_end find v(xbank.t3) at=40n
-meas tran v4_end find v(xbank.t4) at=40n
-let error13 = abs(v1_end - v3_end) / abs(v1_start - v3_start)
-let error24 = abs(v2_end - v4_end) / abs(v2_start - v4_start)
-let start13 = v1_start - v3_start
-let worst = max(error13, error24)
+let pair13 = (v(xbank.t1) - v(xbank.t3))*1e6
+let pair24 = (v(xbank.t2) - v(xbank.t4))*1e6
+let worst = 0
+foreach pair pair13 pair24
+  meas tran from_uv find $pair at=35n
+  meas tran left_uv find $pair at=40n
+  echo "share $pair: from $&from_uv uV, left $&left_uv uV"
+  let worst = max(worst, abs(left_uv/from_uv))
+end
+meas tran start13 find pair13 at=35n
+let start13 = start13*1e-6
 echo "start_difference_v = $&start13"
 echo "share_error = $&worst"
 .endc

@@ -8,10 +8,10 @@ Share settling at the typical corner
 
 A 5 ns share first left 3e-4 of the step at tt. The equalize switch on the reservoir's bottom plate sits in series with the share path at VREF2, where a transmission gate is weakest. The equalize gates were widened to 20 um, and the tt error fell to 4e-7.
 
-Share settling at the slow corner (open)
-----------------------------------------
+Share settling at the slow corner
+---------------------------------
 
-At ss, 1.14 V and -40 C a 10 um transmission gate has about 10 kohm near 0.6 V because both devices are close to off, so a 5 ns share leaves 7.1e-3 against 5e-5. No plain sg13_lv gate of reasonable size reaches the 0.8 kohm of the plan there. Boosted gate drive or another switch scheme is needed; the row stays pending.
+At ss, 1.14 V and -40 C a 10 um transmission gate has about 10 kohm near 0.6 V because both devices are close to off, so a 5 ns share left 7.1e-3 against 5e-5. No plain sg13_lv gate of reasonable size reaches the 0.8 kohm of the plan there. The switches that settle a charge near VREF2 are now bootstrapped (see Bootstrapped switches below).
 
 Comparator memory
 -----------------
@@ -87,3 +87,65 @@ Operating point of the loop bench
 ---------------------------------
 
 In the integrate, transfer and ATEST cases of ota_loop, INM and SUM floated, so their DC level, and with it OUT, was set by leakage through the open CAL switches. OUT sat near 0.88 V at tt, 0.68 V at slow and 0.99 V at fast, above the swing, and the margins were taken there. At slow the calibrate case once printed 439.6 degrees, which is 79.6 degrees wrapped by one turn. Each open case now closes its loop at DC only, through a 1 GH inductor from OUT to INM with a DC shift in series and another from SUM to VREF2, and runs at OUT levels of 0.30, 0.60 and 0.85 V. The bench prints the worst margin over the three levels and folds each phase into -180 to 180 degrees. The worst integrate margin is 60.4 degrees at tt, 59.9 at slow and 59.6 at fast.
+Slow corner before the bootstrapped switches
+--------------------------------------------
+
+The channel of the previous release read 8 LSB of fit error at slow. Two frames of that channel were probed tick by tick at slow (a working copy of the channel bench with ``write``). SUM sat 2.5 to 2.9 mV from VREF2 at the end of CAL, the discharged half of N reached 0.594 V instead of 0.600 V, the two halves of N were 10 mV apart after the join in FORCE, and V0 was 1.6 mV from OUT at the end of CDS. Every one of these nodes is settled by a transmission gate near 0.6 V, where both of its devices are nearly off at that corner.
+
+Bootstrapped switches
+---------------------
+
+spice/bootswitch.spice is one bootstrapped NMOS switch with a parallel PMOS, a boost capacitor recharged to vdd in every off tick, and a bottom-plate follower on a reference node. Four faults were met while it was brought up, each found from its internal nodes in a scratch bench at the failing corner:
+
+* The first cut never turned on at slow for a reference below 0.6 V. The kick that pulls the PMOS gate node x down at turn-on pulled it onto the boost capacitor's bottom plate, which floats at that moment, while a PMOS still held x at the top plate. The pull-up now runs through a second PMOS gated by the enable, which is off from the first instant of turn-on.
+* At turn-off at slow, x followed the bottom plate to -0.27 V, the boost PMOS stayed on and drained the top plate to 0.62 V, and the gate hung at 0.18 V for 20 ns. A PMOS now lifts x to vdd as soon as the enable falls. Every reference is at or below VREF2, so the top plate never rises far enough above vdd to turn the boost PMOS back on.
+* A held-on gate at fast lost its boost in about 3 us. A current probe on every device of the gate node showed 11 nA through the gate discharge stack. The off devices of that stack are now two 0.5 um devices in series and the top-plate devices are 0.5 um long. The held gate still droops by about 0.3 V in 100 us at fast (bench switch, figure held_droop_max_mv), which the plain gate beside every held-on switch covers.
+* The first capacitor bank let the N join and the N discharges follow their own plate, because that plate sits at 0.1 V in FORCE. After the N join opened in FORCE the two halves of N fell by 4.2 mV and 10.3 mV (a probed frame at slow), because the boost's bottom plate takes C times V from its reference at every turn-on and the follower conducts while the bottom plate is pulled down at turn-off. A floating plate is therefore never a reference. The N join and discharges follow VREF2 with a smaller boost capacitor (4.9 um square, 0.58 x vdd), so that the gate stays within 1.26 V of 0.1 V. After the change the two halves of N agreed within 0.01 mV after the join.
+
+The bench switch prints the on-resistance, the gate stress over the FORCE join, both discharges, an N share, CAL after an overload and the P equalize, the gate to bulk while off, and the held-on switches after 100 us.
+
+Residual offset with the bootstrapped CAL switches
+--------------------------------------------------
+
+With a 4 um bootstrapped switch from OUT to INM, r was 0.58 mV at slow in the channel just after CAL opened, and 0.55 to 0.65 mV in the gain bench once that bench used the channel's own 8-tick CAL with a 30 mV entry step. The switch leaves about 2.4 fC of channel charge on the INM plate of Cos. The switch is now 2 um and a 3.3 um plain PMOS in parallel returns the opposite charge. The gain bench then gives r = 0.005 mV at tt, 0.023 mV at slow and -0.039 mV at fast (``signoff sim signoff/nep_monitor_adc.toml ota_gain --corner C``). The cancellation depends on the PMOS width by about 0.15 mV per micrometre.
+
+Operating point with bootstrapped switches
+------------------------------------------
+
+The boost capacitors and the gates that are held on under reset have no DC solution, and the channel bench stopped with "timestep too small" after its operating point fell back to a transient. The channel bench now starts every node at 0 V (``uic``) and ramps the supply and the references in 20 ns, and RST_N rises at 301 ns, so the run begins at power-up.
+
+Boost refresh before the first frame
+------------------------------------
+
+The first channel run at slow with bootstrapped switches read 29 LSB of fit error. Every frame but the first lay on one line. The probed first frame showed SUM 10 mV above VREF2 through the whole CAL, falling by 0.2 mV a tick. The CAL switches are held on from power-up and through idle, so their boost capacitors had never been charged, and only the small plain gates beside them conducted. The sequencer now opens the CAL, park and sample switches for the one tick between a START seen from idle and tick 0, and the sequencer bench fails if that tick is missing.
+
+Comparator kickback on V0
+-------------------------
+
+Each strobe of the StrongARM kicked the floating V0 by 6 to 10 mV, and V0 kept 0.4 to 0.8 mV of it over the ten strobes, because OUT is driven back by the OTA while V0 keeps every residue. A resistor-loaded NMOS preamplifier (24/0.5 um pair, 19 kohm rppd loads, about 40 uA from vbn) now sits in front of the StrongARM and is on all the time. The bench comparator_kickback drives V0 through the channel's own hold branch and strobes at the channel's ticks with all decisions high, all low and alternating. It reads 0.0002 mV at tt and slow and 0.0037 mV at fast, where almost all of it is leakage through the hold switch. The first preamplifier (30 uA, 25 kohm, nothing across its outputs) had 0.166 mV rms of noise at fast. Because its load resistors are set by their voltage drop, its output noise goes as kT/C, so 30 fF across the outputs brought the estimate to 0.114 mV at the cost of a 2.0 ns time constant at slow.
+
+Gain-booster loops
+------------------
+
+The bench ota_boost_loop breaks each booster loop at its output gate. The PMOS booster had 41.8 degrees at slow with OUT at 0.30 V. At the 158 MHz crossing its own internal pole gave 27 degrees of lag and the f2 node 15 degrees. A 14 fF cap_cmim from gp to vdd lowers the crossing, and the margins are now 52.0, 56.2 and 58.9 degrees for the PMOS booster and 52.5, 55.2 and 57.6 degrees for the NMOS booster at slow, tt and fast (``signoff sim signoff/nep_monitor_adc.toml ota_boost_loop --corner C``). The loop bench's margins moved by less than 1.5 degrees.
+
+Overload recovery
+-----------------
+
+On the channel of the previous release at tt, a zero-charge frame read 8 LSB lower after a 1000 fC burst than before it. The overload frame left OUT at 0.98 V, and the next CAL, with plain transmission gates, did not settle in its 8 ticks, leaving r at -1.7 mV instead of +0.16 mV. With the bootstrapped CAL switches the same four frames read 27, 873, 1023 and 27 at tt without mismatch, a shift of 0 LSB.
+
+Linearity at the slow corner (open)
+-----------------------------------
+
+Three recorded attempts, each a whole channel bench at slow (``signoff sim signoff/nep_monitor_adc.toml channel --corner C``):
+
+#. The previous release with transmission gates read 8.0 LSB of fit error at slow and 0.6 LSB at tt and fast.
+#. Bootstrapped switches with the boost on VREF2, the 2 um CAL switch with its cancelling PMOS, the 1 kohm hold resistor and the boost refresh before the first frame read 4.2 LSB at slow and 3.4 LSB at fast. At tt, before the refresh tick, the fit error was 1.2 LSB.
+#. The park and discharge switches with the smaller boost and every top-plate switch with a 6 um PMOS read 6.4 LSB at slow, 2.8 LSB at fast and 2.4 LSB at tt, and were taken back.
+
+The probed frames point at charge left on the reservoirs rather than settling. In a probed frame at slow after attempt 2, P stood 237.5 mV and N 240.5 mV from SUM after FORCE, a 1.2% difference between the two reservoirs. Three switches account for it: T left SUM at release 2.2 mV below it (the park switch), the discharged half of N fell 2.8 mV below VREF2 when its switch opened, and the N join took 0.3 mV off both halves. A bench plate of 0.65 pF opened from VREF2 by one bootstrapped switch keeps -4 to -11 fC from slow to fast with the full boost and -1.6 to -3.7 fC with the smaller one (4 um NMOS, 2 um PMOS). A plain PMOS in parallel cancels it at one corner only, because the NMOS channel charge moves by a factor of 2.7 from slow to fast. The next step is a dummy on the floating side of each switch whose gate follows the boosted gate in opposition, so that it tracks the NMOS over corners.
+
+Drawn parts of the core
+-----------------------
+
+scripts/draw_core.py draws the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bootstrapped switch and the OTA from the kit's PCells, taking every device size from the SPICE files. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes copies of ota.spice and bootswitch.spice without them, which the drawn parts' configuration compares against. The top-plate parasitics of the array match only because every strap has the same neighbours at the same offsets: moving one dummy strap by 1.5 um added 0.19 fF to two plates. The first OTA layout gives every unit its own drain, source and gate columns to a shared track per net, so it passes DRC and LVS but puts 30 to 100 fF on nodes whose schematic estimate is 3 to 5 fF (81 fF on f1 and f2, 97 fF on INM). It has not been simulated extracted, and it does not replace the schematic yet.

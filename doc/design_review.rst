@@ -88,3 +88,58 @@ Second review
      - medium
      - START is a synchronised request, latched so a one-cycle pulse is never lost, and a frame begins from idle or directly after tick 199 while a request is pending. Idle holds the reset pattern. TEST_EN is sampled only at tick 0.
      - The sequencer bench: a START pulse from idle and during a frame, START held high, TEST_EN changed mid-frame.
+
+Third review, after the first transistor channel
+------------------------------------------------
+
+The first transistor channel was probed node by node at the slow corner, and the changed plan was reviewed once more against the measured figures. Rows 13 and 19 come from the probes, the others from the review, checked against the search's arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Slow corner (ss, 1.14 V, -40 C): a 10/10 um transmission gate has 5.9 kohm at 0.6 V. r after CAL was 2.8 mV, a discharge stopped 6 mV short of VREF2, the halves of a reservoir were 3 to 14 mV apart after a join and V0 was 1.6 mV off, for 8 LSB of fit error. The gain bench read r as 0.02 mV because its CAL was longer than the channel's.
+     - high
+     - Every switch that settles a charge near VREF2 is a bootstrapped switch (spice/bootswitch.spice). The gain bench measures r after the channel's own 8-tick CAL entered with a 30 mV step.
+     - Rows linearity at slow, switch_ron, ota_residual_offset, share_settling. The join, discharge and V0 settling rows are listed in signoff/pending until their bench lands.
+   * - 14
+     - A single NMOS switch holds about 3 fC. A charge left on SUM in every bit cycle shifts bit k's threshold by k-1 times that charge (1 fC a cycle is about 15 LSB of DNL).
+     - high
+     - Net charge on SUM per bit cycle at most 4 aC at every corner. The CAL switch's charge on Cos is cancelled by a plain PMOS.
+     - The bit-cycle charge bench is listed in signoff/pending until it lands. The model's dnl row is not built yet.
+   * - 15
+     - Every NMOS bulk is vss, so a boosted gate tied to one terminal reaches 1.7 V across a switch that closes on 0.1 V against 0.6 V (the FORCE join) or on OUT near 1.1 V (CAL after an overload).
+     - high
+     - The boost follows VREF2, or a driven terminal that is lower at turn-on. The N join and discharges, which close onto 0.1 V in FORCE, have a smaller boost on VREF2. No floating plate serves as a boost reference.
+     - Bench switch (rows switch_stress and switch_gate_bulk_off) with the FORCE join, both discharges, an N share, CAL after an overload and the P equalize, at every corner.
+   * - 16
+     - Once the core is one flat extracted netlist, Cf's plate is no port, so the loop can't be broken, and block benches that name ota or capbank fall back to schematics.
+     - high
+     - The core has out and outf as two ports, joined one level up. Block and model benches instantiate the core with its other sections idle.
+     - core_loop (row pm_core) and the agreement row, both listed in signoff/pending with the drawn core.
+   * - 17
+     - Equal loading of the comparator's inputs does not hold V0: OUT is driven back after each kick while V0 keeps every residue, so V0 walks by several mV over nine strobes.
+     - medium
+     - A resistor-loaded preamplifier in front of the StrongARM isolates both inputs, and its noise is counted in the comparator's budget.
+     - Bench comparator_kickback (row comparator_kickback) with all decisions high, all low and alternating at every corner; row comparator_noise.
+   * - 18
+     - CPU time: 94 s a frame at slow, and the bootstrapped switches add devices, so the seven-frame channel at slow nears 20 min on one thread.
+     - medium
+     - One frame's CPU time is measured again after the switch change. Benches that repeat frames run each frame as its own one-thread job.
+     - ``make cputime``; CI time in the README.
+   * - 19
+     - Overload at tt: a small burst after one above full scale reads about 3 LSB lower than the same burst before it.
+     - medium
+     - The frame after an overload must convert within 1 LSB of the same burst without it.
+     - The overload and mismatch deck (zero, 500 fC, 1000 fC, zero) with three mismatch samples at tt, listed in signoff/pending until it lands.
+   * - 20
+     - MSB transition at tt: sixteen single-burst frames from 281 to 285.7 fC read 510 and then 512, so code 511 is missing.
+     - high
+     - The per-bit charge and V0 drift budgets of rows 14 and 17. The model carries the measured offset between bit 1 and the later bits.
+     - ``make msb-sweep`` sweeps single-burst frames across the transition in quarter-LSB steps and prints the widths of codes 509 to 514, recorded outside CI.

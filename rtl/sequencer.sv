@@ -202,11 +202,16 @@ module sequencer (
   // Register the switch phases
   // The hold capacitor tracks OUT in idle and CAL, so that every V0 sample starts from the
   // same level. Left floating from power-up, it held the first frame's V0 some 24 mV off.
+  // The bootstrapped CAL, park and sample switches are held on in idle, where their boost
+  // is never recharged (and never charged after power-up), so they open for the one tick
+  // between a START seen from idle and tick 0.
   logic idle;
+  logic refresh;
   logic [7:0] t;
 
-  assign idle = !running_next;
-  assign t    = tick_next;
+  assign idle    = !running_next;
+  assign refresh = idle && start_sync[0] && !request;
+  assign t       = tick_next;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -231,13 +236,13 @@ module sequencer (
       ped   <= 1'b0;
       valid <= 1'b0;
     end else begin
-      cal   <= idle || t <= 8'd7;
+      cal   <= !refresh && (idle || t <= 8'd7);
       chg   <= idle || t <= 8'd14;
-      park  <= idle || t <= 8'd15 || (t >= 8'd26 && t <= 8'd30) || transfer;
+      park  <= !refresh && (idle || t <= 8'd15 || (t >= 8'd26 && t <= 8'd30) || transfer);
       dump  <= idle || test_next || t < 8'd31 || t > 8'd112;
       rst   <= !idle && t >= 8'd9 && t <= 8'd15;
       intg  <= !idle && !test_next && t >= 8'd32 && t <= 8'd111;
-      samp  <= idle || t <= 8'd7 || (t >= 8'd17 && t <= 8'd22);
+      samp  <= !refresh && (idle || t <= 8'd7 || (t >= 8'd17 && t <= 8'd22));
       eq    <= !idle && t >= 8'd16 && t <= 8'd198;
       shp   <= !idle && (t == 8'd23 || t == 8'd24 || (share && choice));
       shn   <= share && !choice;

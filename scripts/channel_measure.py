@@ -36,6 +36,15 @@ def need(figures, name):
     return figures[name]
 
 
+def frame_codes(figures, count):
+    """code_1 to code_COUNT from the bench log, each a 10-bit code."""
+    codes = [need(figures, f"code_{frame}") for frame in range(1, count + 1)]
+    for code in codes:
+        if code != int(code) or not 0 <= code <= 1023:
+            raise MeasureError(f"code {code} is not a 10-bit code")
+    return codes
+
+
 def injector_geometry(spice_text):
     """Width and length in um of the injector's one cap_cmim."""
     found = []
@@ -82,11 +91,8 @@ def test_error(charges, codes, test_code, test_charge):
 
 def measure(log_text, injector_text):
     figures = read_figures(log_text)
-    codes = [need(figures, f"code_{frame}") for frame in range(1, FRAMES + 1)]
+    codes = frame_codes(figures, FRAMES)
     charges = [need(figures, f"charge_fc_{frame}") for frame in range(1, LINEARITY_FRAMES + 1)]
-    for code in codes:
-        if code != int(code) or not 0 <= code <= 1023:
-            raise MeasureError(f"code {code} is not a 10-bit code")
     width, length = injector_geometry(injector_text)
     expected = mim_charge_fc(width, length, need(figures, "carea_ff"), need(figures, "inj_step_v"))
     linear = codes[:LINEARITY_FRAMES]

@@ -6,7 +6,7 @@ import sys
 import time
 
 CONFIG = "signoff/nep_monitor_adc.toml"
-SIMULATED_US = 7.12  # the channel deck's transient: reset lead-in and seven 1 us frames
+SIMULATED_US = 7.32  # the channel deck's transient: power-up and reset lead-in, then seven 1 us frames
 
 
 def per_frame(cpu_seconds):

@@ -28,43 +28,60 @@ xgdp2 dp alt_d dp2_b dp2_d vdd vss capbank_decode
 xgdn5 dn alt_b dn5_b dn5_d vdd vss capbank_decode
 xgdn6 dn alt_d dn6_b dn6_d vdd vss capbank_decode
 
-* share switches
-xs13 t1 t3 shp_d shp_b vdd vss capbank_switch
-xs24 t2 t4 shp_d shp_b vdd vss capbank_switch
-xs53 t5 t3 shn_d shn_b vdd vss capbank_switch
-xs64 t6 t4 shn_d shn_b vdd vss capbank_switch
+* Every switch that settles a charge near VREF2 is bootstrapped, its boost on VREF2. The N
+* join and discharge close onto t6 or t5 at 0.1 V in FORCE, so their boost is smaller. A P
+* bottom starts at VREFN and is driven, so its boost follows the bottom plate.
 
-* park and charge switches
-xp3 t3 sum park_d park_b vdd vss capbank_switch
-xp4 t4 sum park_d park_b vdd vss capbank_switch
+* share switches
+xs13 t1 t3 vref2 shp_d shp_b vdd vss bootswitch
+xs24 t2 t4 vref2 shp_d shp_b vdd vss bootswitch
+xs53 t5 t3 vref2 shn_d shn_b vdd vss bootswitch
+xs64 t6 t4 vref2 shn_d shn_b vdd vss bootswitch
+
+* park switches
+* A small plain gate in parallel holds T on SUM through idle and reset.
+xp3 t3 sum vref2 park_d park_b vdd vss bootswitch
+xp4 t4 sum vref2 park_d park_b vdd vss bootswitch
+xph3 t3 sum park_d park_b vdd vss capbank_hold
+xph4 t4 sum park_d park_b vdd vss capbank_hold
+
+* charge switches
 xp1 t1 sum chg_d chg_b vdd vss capbank_switch
 xp2 t2 sum chg_d chg_b vdd vss capbank_switch
 xp5 t5 sum chg_d chg_b vdd vss capbank_switch
 xp6 t6 sum chg_d chg_b vdd vss capbank_switch
 
 * join switches
-xj12 t1 t2 jp_d jp_b vdd vss capbank_switch
-xj56 t5 t6 jn_d jn_b vdd vss capbank_switch
+xj12 t1 t2 vref2 jp_d jp_b vdd vss bootswitch
+xj56 t5 t6 vref2 jn_d jn_b vdd vss bootswitch boost=4.9u
 
 * discharge switches
-xd1 t1 vref2 dp1_d dp1_b vdd vss capbank_switch
-xd2 t2 vref2 dp2_d dp2_b vdd vss capbank_switch
-xd5 t5 vref2 dn5_d dn5_b vdd vss capbank_switch
-xd6 t6 vref2 dn6_d dn6_b vdd vss capbank_switch
+xd1 t1 vref2 vref2 dp1_d dp1_b vdd vss bootswitch
+xd2 t2 vref2 vref2 dp2_d dp2_b vdd vss bootswitch
+xd5 t5 vref2 vref2 dn5_d dn5_b vdd vss bootswitch boost=4.9u
+xd6 t6 vref2 vref2 dn6_d dn6_b vdd vss bootswitch boost=4.9u
 
-* Give T's tops a fourth, always-off switch so that every top plate carries four.
+* plate matching dummies
+* Every top plate carries four switch terminals and one hold gate of the same sizes, so
+* that the plate parasitics match.
 xdum3 t3 vref2 vss vdd vdd vss capbank_switch
 xdum4 t4 vref2 vss vdd vdd vss capbank_switch
+xdh1 t1 vref2 vss vdd vdd vss capbank_hold
+xdh2 t2 vref2 vss vdd vdd vss capbank_hold
+xdh5 t5 vref2 vss vdd vdd vss capbank_hold
+xdh6 t6 vref2 vss vdd vdd vss capbank_hold
 
 * bottom plate switches
 xbn1 b1 vrefn chg_d chg_b vdd vss capbank_bottom
 xbn2 b2 vrefn chg_d chg_b vdd vss capbank_bottom
 xbp5 b5 vrefp chg_d chg_b vdd vss capbank_bottom
 xbp6 b6 vrefp chg_d chg_b vdd vss capbank_bottom
-xbe1 b1 vref2 eq_d eq_b vdd vss capbank_equalize
-xbe2 b2 vref2 eq_d eq_b vdd vss capbank_equalize
-xbe5 b5 vref2 eq_d eq_b vdd vss capbank_equalize
-xbe6 b6 vref2 eq_d eq_b vdd vss capbank_equalize
+* Equalize sits in series with every share at VREF2. P bottoms rise from VREFN, so their
+* boost follows the bottom plate; N bottoms fall from VREFP onto VREF2.
+xbe1 b1 vref2 b1 eq_d eq_b vdd vss bootswitch
+xbe2 b2 vref2 b2 eq_d eq_b vdd vss bootswitch
+xbe5 b5 vref2 vref2 eq_d eq_b vdd vss bootswitch
+xbe6 b6 vref2 vref2 eq_d eq_b vdd vss bootswitch
 
 * estimated wire loads
 xw1 t1 vss cparasitic c=5f
@@ -115,12 +132,12 @@ xn a en b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 .ends capbank_bottom
 
-* bottom-plate equalize gate
-.subckt capbank_equalize a b en en_b vdd vss
-* 20 um each: in series with the top switch through every share, at VREF2 where a gate is weakest
-xn a en b vss sg13_lv_nmos w=20u l=0.13u ng=4
-xp a en_b b vdd sg13_lv_pmos w=20u l=0.13u ng=4
-.ends capbank_equalize
+* hold gate beside a bootstrapped switch
+.subckt capbank_hold a b en en_b vdd vss
+* 1 um each: keeps the node tied while the switch is held on, adds 0.1 fF a plate
+xn a en b vss sg13_lv_nmos w=1u l=0.13u
+xp a en_b b vdd sg13_lv_pmos w=1u l=0.13u
+.ends capbank_hold
 
 * buffer, true and complement
 .subckt capbank_driver in out_b out vdd vss

@@ -7,7 +7,7 @@
 xbias vdd vss vbn vbp vcn vcp bias
 xota vdd vss vref2 sum out cal vbn vbp vcn vcp ota
 xbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt capbank
-xcomp vdd vss out v0 cmp dec comparator
+xcomp vdd vss out v0 cmp dec vbn comparator
 xinj vdd vss sum tpin vrefn inj injector
 
 * integrator capacitors
@@ -17,14 +17,21 @@ xcf out sum cap_cmim w=25.76u l=25.76u
 xcl out vss cap_cmim w=25.76u l=25.76u
 
 * reset and photodiode switches
-xrst out sum rst vdd vss channel_switch
+xrstb1 rst rst_b vdd vss channel_inverter
+xrstb2 rst_b rst_d vdd vss channel_inverter
+xrst out sum vref2 rst_d rst_b vdd vss bootswitch
 xintg pd sum intg vdd vss channel_switch
 xdump pd vref2 dump vdd vss channel_switch
 
 * CDS hold
-* 2 kohm rppd: 8 ns with the hold capacitor, 3.7 time constants in the sample window
-xrhold out hold_r vss rppd w=0.5u l=3.8u
-xsamp hold_r v0 samp vdd vss channel_switch
+* 1 kohm rppd: 2 ns with the hold capacitor. OUT steps by about 8 mV when the reset
+* opens, and V0 must follow it within 0.05 mV in the 30 ns sample window.
+xrhold out hold_r vss rppd w=0.5u l=1.9u
+* bootstrapped on VREF2, with a plain gate that holds V0 on OUT through idle
+xsampb1 samp samp_b vdd vss channel_inverter
+xsampb2 samp_b samp_d vdd vss channel_inverter
+xsamp hold_r v0 vref2 samp_d samp_b vdd vss bootswitch
+xsamph hold_r v0 samp vdd vss channel_switch
 * hold 2.00 pF: kT/C of 0.05 fC at SUM
 xchold v0 vss cap_cmim w=36.45u l=36.45u
 

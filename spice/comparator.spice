@@ -1,6 +1,12 @@
 * nep-monitor-adc comparator
 
-.subckt comparator vdd vss in ref clk dec
+.subckt comparator vdd vss in ref clk dec vbn
+
+* preamplifier
+* It stays on and keeps the latch off the floating hold capacitor. A strobe then reaches V0
+* only through the preamplifier's capacitances, which give the charge back as its outputs
+* settle between strobes, so V0 keeps its charge through the ten decisions.
+xpre vdd vss in ref pre_p pre_n vbn comparator_preamp
 
 * clock buffer
 xnc1 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -10,7 +16,7 @@ xnc2 clk_i clk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xpc2 clk_i clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * input pair and tail
-xfront vdd vss in ref clk_i int_p int_n comparator_input
+xfront vdd vss pre_p pre_n clk_i int_p int_n comparator_input
 
 * Load the integration nodes with 75 fF each: the window at tt lengthens from 0.21 to 0.42 ns and
 * the input-referred noise falls as its square root.
@@ -55,11 +61,32 @@ xwclk clk_i vss cparasitic c=5f
 xwdec dec vss cparasitic c=5f
 .ends comparator
 
+* preamplifier
+* Resistor-loaded NMOS pair, gain 5.8 to 6.8 over the corners. Because the load drop fixes the
+* resistors, the noise goes as kT/C at the outputs, and 30 fF across them sets it. The time
+* constant is 1.6 ns at tt and 2.0 ns at slow, short against the tick between transfer and strobe.
+.subckt comparator_preamp vdd vss in ref out_p out_n vbn
+* 4 x the bias sink, 40 uA at tt
+xn0 tail vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
+* near weak inversion
+xn1 out_n in tail vss sg13_lv_nmos w=24u l=0.5u ng=6
+xn2 out_p ref tail vss sg13_lv_nmos w=24u l=0.5u ng=6
+* 19 kohm: outputs near 0.8 V at tt
+xr1 vdd out_n vss rppd w=0.5u l=38u
+xr2 vdd out_p vss rppd w=0.5u l=38u
+* 15 fF each way, so that both outputs see the same bottom plate
+xcd1 out_p out_n cap_cmim w=3.1u l=3.1u
+xcd2 out_n out_p cap_cmim w=3.1u l=3.1u
+xwt tail vss cparasitic c=3f
+xwp out_p vss cparasitic c=3f
+xwn out_n vss cparasitic c=3f
+.ends comparator_preamp
+
 * input pair and tail
-* NMOS pair for inputs near VREF2. Each input loads its source with 14 fF in reset
-* and 37 fF during evaluation (tt, at balance), plus the kickback of each strobe.
+* NMOS pair on the preamplifier outputs near 0.8 V. Each strobe pulls both outputs down
+* and lifts them above vdd at the precharge, and the preamplifier settles them back.
 .subckt comparator_input vdd vss in ref clk int_p int_n
-* 16 um: 3.0 nV/rtHz white at the evaluation bias, 0.11 mV rms over the window at tt
+* 16 um: about 0.01 mV rms at the input behind the preamplifier
 xn1 int_p in tail vss sg13_lv_nmos w=16u l=0.2u ng=8
 xn2 int_n ref tail vss sg13_lv_nmos w=16u l=0.2u ng=8
 xn0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4

@@ -121,7 +121,12 @@ module sequencer_tb;
                      mode_name(frame_test)));
   endtask
 
-  initial previous = 19'd0;
+  logic [18:0] history [0:9];
+
+  initial begin
+    previous = 19'd0;
+    for (int k = 0; k <= 9; k++) history[k] = 19'd0;
+  end
 
   always @(posedge clk) begin
     #2;
@@ -131,6 +136,14 @@ module sequencer_tb;
       // Start a frame at the rise of rst
       if (now[RST] && !previous[RST]) begin
         observed_begin = cycle - 9;
+
+        // Check the boost refresh in the tick before tick 0
+        if (history[9][CAL] || history[9][PARK] || history[9][SAMP])
+          fail($sformatf("cal, park or samp high in the tick before the frame at cycle %0d",
+                         observed_begin));
+        if (!history[8][CAL] || !history[8][PARK] || !history[8][SAMP])
+          fail($sformatf("cal, park or samp low at tick 0 of the frame at cycle %0d",
+                         observed_begin));
         if (predicted_begins.size() == 0) begin
           fail($sformatf("frame began at cycle %0d without a request", observed_begin));
         end else begin
@@ -222,6 +235,8 @@ module sequencer_tb;
                          frame_charge, mode_name(frame_test), frame_offset, expected));
       end
     end
+    for (int k = 9; k >= 1; k--) history[k] = history[k - 1];
+    history[0] = now;
     previous = now;
   end
 

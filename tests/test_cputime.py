@@ -11,8 +11,8 @@ spec.loader.exec_module(cputime)
 
 
 def test_per_frame_known_answer():
-    # 7.12 us simulated: 71.2 s of CPU is 10 s a frame, not 5 or 20
-    assert cputime.per_frame(71.2) == pytest.approx(10.0, rel=1e-9)
+    # 7.32 us simulated: 73.2 s of CPU is 10 s a frame, not 5 or 20
+    assert cputime.per_frame(73.2) == pytest.approx(10.0, rel=1e-9)
 
 
 def test_per_frame_rejects_missing_time():

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# Top-plate parasitics of the capacitor array
+
+import argparse
+import os
+import re
+import sys
+
+PLATES = ["t1", "t2", "t3", "t4", "t5", "t6"]
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(word):
+    match = NUMBER.match(word)
+    if not match:
+        raise NetlistError(f"not a number: {word}")
+    scale = SCALE[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
+def net(node):
+    # With rc extraction a net's other pieces are NAME__N.
+    return node.split("__")[0].lower()
+
+
+def logical_lines(text):
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_cell(text, cell):
+    """(capacitances {(net, net): F}, bottom plate of each cap_cmim's top plate) of one subcircuit."""
+    caps, bottoms, inside, found = {}, {}, False, False
+    for number, line in logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            found = found or inside
+            continue
+        if key.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+
+        if key.startswith("c"):
+            # Read a capacitor as NAME A B VALUE or NAME A B c=VALUE
+            if len(words) != 4:
+                raise NetlistError(f"line {number}: a capacitor needs two nodes and a value: {line}")
+            try:
+                farads = value(words[3].split("=", 1)[1] if words[3].lower().startswith("c=") else words[3])
+            except NetlistError as error:
+                raise NetlistError(f"line {number}: {error}") from None
+            if farads < 0:
+                raise NetlistError(f"line {number}: negative capacitance: {line}")
+            first, second = net(words[1]), net(words[2])
+            if first != second:
+                pair = tuple(sorted((first, second)))
+                caps[pair] = caps.get(pair, 0.0) + farads
+        elif key.startswith("x") and any(word.lower() == "cap_cmim" for word in words):
+            # Note each MIM's bottom plate, the net that its own top plate leaves out
+            if len(words) < 4:
+                raise NetlistError(f"line {number}: a cap_cmim needs two nodes: {line}")
+            bottoms.setdefault(net(words[1]), set()).add(net(words[2]))
+
+    if not found:
+        raise NetlistError(f"no subcircuit {cell}")
+    return caps, bottoms
+
+
+def plate_totals(caps, bottoms, plates=PLATES):
+    """Each plate's capacitance in fF to every net but its own unit's bottom plate."""
+    totals = {}
+    for plate in plates:
+        own = bottoms.get(plate)
+        if not own or len(own) != 1:
+            raise NetlistError(f"{plate} is the top plate of {len(own or ())} cap_cmim devices, not one")
+        touching = [(pair, farads) for pair, farads in caps.items() if plate in pair]
+        if not touching:
+            raise NetlistError(f"{plate} has no parasitic capacitance in the netlist")
+        totals[plate] = sum(farads for pair, farads in touching if not own & set(pair)) * 1e15
+    return totals
+
+
+def spread(totals):
+    return max(totals.values()) - min(totals.values())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="top-plate parasitics of an extracted capacitor array")
+    parser.add_argument("netlist", nargs="?", help="extracted netlist (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default="core_caps", help="subcircuit that holds the plates")
+    args = parser.parse_args()
+
+    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        print("plate_caps: give a netlist or set SIGNOFF_NETLIST", file=sys.stderr)
+        return 2
+    try:
+        with open(path) as file:
+            text = file.read()
+        caps, bottoms = read_cell(text, args.cell.lower())
+        totals = plate_totals(caps, bottoms)
+    except (OSError, NetlistError) as error:
+        print(f"plate_caps: {path}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"plate_caps: {len(caps)} capacitances in {args.cell} of {path}")
+    for plate, total in totals.items():
+        print(f"plate_{plate}_ff = {total:.4f}")
+    print(f"plate_spread_ff = {spread(totals):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

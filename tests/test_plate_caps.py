@@ -1,0 +1,86 @@
+"""Tests of the plate parasitics bench."""
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "plate_caps.py"
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("plate_caps", SCRIPT)
+plate_caps = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plate_caps)
+
+
+def run(*args, netlist=None):
+    environment = {"PATH": "/usr/bin:/bin"}
+    if netlist:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
+    done = subprocess.run([sys.executable, SCRIPT, *map(str, args)], capture_output=True, text=True, env=environment)
+    print(done.stdout, done.stderr)
+    return done
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_known_answer():
+    # own bottoms left out, rc pieces and c= values summed, 0.25 fF not 0.5 or 0.125
+    caps, bottoms = plate_caps.read_cell((CASES / "plate_caps_known.spice").read_text(), "core_caps")
+    totals = plate_caps.plate_totals(caps, bottoms)
+    expected = {"t1": 2.25, "t2": 1.5, "t3": 1.0, "t4": 1.0, "t5": 2.0, "t6": 2.0}
+    assert totals == pytest.approx(expected, abs=1e-9)
+    assert plate_caps.spread(totals) == pytest.approx(1.25, abs=1e-9)
+
+
+def test_prints_figures():
+    done = run(CASES / "plate_caps_known.spice")
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert found["plate_t1_ff"] == pytest.approx(2.25)
+    assert found["plate_t3_ff"] == pytest.approx(1.0)
+    assert found["plate_spread_ff"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("case", ["plate_caps_t1_high.spice", "plate_caps_t6_high.spice"])
+def test_spread_in_both_orders(case):
+    # The spread is positive whichever plate is largest.
+    done = run(netlist=CASES / case)
+    assert done.returncode == 0
+    assert figures(done.stdout)["plate_spread_ff"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    done = run(tmp_path / "missing.spice")
+    assert done.returncode != 0
+    assert "plate_spread_ff" not in done.stdout
+
+
+def test_no_netlist_fails():
+    done = run()
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("case", ["plate_caps_garbled.spice", "plate_caps_bad_value.spice"])
+def test_garbled_line_fails(case):
+    done = run(CASES / case)
+    assert done.returncode != 0
+    assert "line" in done.stderr
+    assert "plate_spread_ff" not in done.stdout
+
+
+def test_wrong_cell_fails():
+    done = run(CASES / "plate_caps_known.spice", "--cell", "core")
+    assert done.returncode != 0
+
+
+def test_plate_without_its_capacitor_fails(tmp_path):
+    text = (CASES / "plate_caps_t1_high.spice").read_text().replace("X5 t6 b6 cap_cmim l=20u w=20u\n", "")
+    netlist = tmp_path / "no_c6.spice"
+    netlist.write_text(text)
+    done = run(netlist)
+    assert done.returncode != 0
+    assert "t6" in done.stderr
