@@ -89,7 +89,7 @@ xrelb rel rel_d vdd 0 channel_inverter
 xcrel sum rel_d cap_cmim w=2.1u l=2.1u
 
 * hold branch as in the channel, with the comparator on OUT and V0
-xrhold out hold_r 0 rppd w=0.5u l=3.8u
+xrhold out hold_r 0 rppd w=0.5u l=1.9u
 xsampb1 samp samp_b vdd 0 channel_inverter
 xsampb2 samp_b samp_d vdd 0 channel_inverter
 xsamp hold_r v0 vref2 samp_d samp_b vdd 0 bootswitch

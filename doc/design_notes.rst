@@ -124,10 +124,10 @@ Comparator kickback on V0
 
 Each strobe of the StrongARM kicked the floating V0 by 6 to 10 mV, and V0 kept 0.4 to 0.8 mV of it over the ten strobes, because OUT is driven back by the OTA while V0 keeps every residue. A resistor-loaded NMOS preamplifier (24/0.5 um pair, 19 kohm rppd loads, about 40 uA from vbn) now sits in front of the StrongARM and is on all the time. The bench comparator_kickback drives V0 through the channel's own hold branch and strobes at the channel's ticks with all decisions high, all low and alternating. It reads 0.0002 mV at tt and slow and 0.0037 mV at fast, where almost all of it is leakage through the hold switch. The first preamplifier (30 uA, 25 kohm, nothing across its outputs) had 0.166 mV rms of noise at fast. Because its load resistors are set by their voltage drop, its output noise goes as kT/C, so 30 fF across the outputs brought the estimate to 0.114 mV at the cost of a 2.0 ns time constant at slow.
 
-Gain-booster loops
-------------------
+Gain-booster loops (open)
+-------------------------
 
-The bench ota_boost_loop breaks each booster loop at its output gate. The PMOS booster had 41.8 degrees at slow with OUT at 0.30 V. At the 158 MHz crossing its own internal pole gave 27 degrees of lag and the f2 node 15 degrees. A 14 fF cap_cmim from gp to vdd lowers the crossing, and the margins are now 52.0, 56.2 and 58.9 degrees for the PMOS booster and 52.5, 55.2 and 57.6 degrees for the NMOS booster at slow, tt and fast (``signoff sim signoff/nep_monitor_adc.toml ota_boost_loop --corner C``). The loop bench's margins moved by less than 1.5 degrees.
+The bench ota_boost_loop breaks each booster loop at its output gate. The PMOS booster has 41.9 degrees at slow with OUT at 0.30 V (47.1 at tt and 51.1 at fast). At the 158 MHz crossing its own internal pole gives 27 degrees of lag and the f2 node 15 degrees. A 14 fF cap_cmim from gp to vdd lowered the crossing and gave 52.0, 56.2 and 58.9 degrees at slow, tt and fast, with the loop bench's margins within 1.5 degrees. The same capacitor moved the 10 fC frame of the channel bench at tt from code 44 to 43 and took function_tt from 0.6 to 1.6 LSB (whole run of 2026-12-23), so it was taken out again, and the PMOS booster's margin stays on the pending list.
 
 Overload recovery
 -----------------
@@ -140,7 +140,7 @@ Linearity at the slow corner (open)
 Three recorded attempts, each a whole channel bench at slow (``signoff sim signoff/nep_monitor_adc.toml channel --corner C``):
 
 #. The previous release with transmission gates read 8.0 LSB of fit error at slow and 0.6 LSB at tt and fast.
-#. Bootstrapped switches with the boost on VREF2, the 2 um CAL switch with its cancelling PMOS, the 1 kohm hold resistor and the boost refresh before the first frame read 4.2 LSB at slow and 3.4 LSB at fast. At tt, before the refresh tick, the fit error was 1.2 LSB.
+#. Bootstrapped switches with the boost on VREF2, the 2 um CAL switch with its cancelling PMOS, the 1 kohm hold resistor and the boost refresh before the first frame read 4.2 LSB at slow, 3.4 LSB at fast and 0.6 LSB at tt. These are the circuits as they stand.
 #. The park and discharge switches with the smaller boost and every top-plate switch with a 6 um PMOS read 6.4 LSB at slow, 2.8 LSB at fast and 2.4 LSB at tt, and were taken back.
 
 The probed frames point at charge left on the reservoirs rather than settling. In a probed frame at slow after attempt 2, P stood 237.5 mV and N 240.5 mV from SUM after FORCE, a 1.2% difference between the two reservoirs. Three switches account for it: T left SUM at release 2.2 mV below it (the park switch), the discharged half of N fell 2.8 mV below VREF2 when its switch opened, and the N join took 0.3 mV off both halves. A bench plate of 0.65 pF opened from VREF2 by one bootstrapped switch keeps -4 to -11 fC from slow to fast with the full boost and -1.6 to -3.7 fC with the smaller one (4 um NMOS, 2 um PMOS). A plain PMOS in parallel cancels it at one corner only, because the NMOS channel charge moves by a factor of 2.7 from slow to fast. The next step is a dummy on the floating side of each switch whose gate follows the boosted gate in opposition, so that it tracks the NMOS over corners.
@@ -149,3 +149,136 @@ Drawn parts of the core
 -----------------------
 
 scripts/draw_core.py draws the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bootstrapped switch and the OTA from the kit's PCells, taking every device size from the SPICE files. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes copies of ota.spice and bootswitch.spice without them, which the drawn parts' configuration compares against. The top-plate parasitics of the array match only because every strap has the same neighbours at the same offsets: moving one dummy strap by 1.5 um added 0.19 fF to two plates. The first OTA layout gives every unit its own drain, source and gate columns to a shared track per net, so it passes DRC and LVS but puts 30 to 100 fF on nodes whose schematic estimate is 3 to 5 fF (81 fF on f1 and f2, 97 fF on INM). It has not been simulated extracted, and it does not replace the schematic yet.
+
+V0 sample
+---------
+
+When the reset opens, OUT steps by about 8 mV, and with a 2 kohm hold resistor V0 was still 0.12 mV from OUT at the end of CDS at slow (probed frame). The resistor is now 1 kohm, and the bench settle reads 0.018, 0.043 and 0.008 mV at tt, slow and fast against 0.05 mV. The wider bandwidth raises the OTA noise sampled onto V0, which the model's noise row will count.
+
+Net charge per bit cycle
+------------------------
+
+The bench bit_charge runs bits 2 to 10 through the real sequencer with both reservoirs empty (VREFP = VREFN = VREF2) and fits OUT over the cycles. Three things had to be found from the waveforms first. When T leaves SUM, OUT steps by about 8 mV and rings with a period near 5.5 ns, so OUT is averaged over each strobe tick. The chosen reservoir halves towards its fixed point at every share and the discharged half alternates, so the fit carries a 0.5^k term and a (-1)^k term beside its slope, without which the slope read 158 aC at tt. At reltol 1e-4 the levels scattered by about 50 uV between runs, so the deck runs at 1e-5. A known charge of 100 aC a cycle reads back within 3%, and 20 aC within about 5 aC, which is the bench's resolution. The figures are 5.7, 1.6 and 30.0 aC at tt, slow and fast against 4 aC. At fast, OUT drifts by -0.29 uV/ns with every switch idle, which is about 0.26 nA of leakage into SUM and 10 to 13 aC a cycle; it has not been traced to a device yet.
+
+Crossings
+---------
+
+Each block's shortest bench ran at the crossings of the supply, temperature and passive ranges with ``make crossings`` (``signoff run benches/crossings.toml -j 2``, started 2026-12-22 23:49 UTC, 8 min 45 s of wall time). That run used a 14 fF capacitor on the PMOS booster and a capacitor bank whose park and discharge switches had the small boost, both of which were taken out later, so its booster, share and switch-bank figures belong to those circuits. The switch, comparator and bias benches do not depend on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - ss, 1.14 V, -40 C, wcs
+     - ff, 1.14 V, 85 C, bcs
+     - tt, 1.14 V, -40 C, cap bcs
+     - ss, 1.14 V, -40 C, bcs
+     - ff, 1.26 V, 85 C, wcs
+   * - switch_ron (kohm)
+     - at most 0.8
+     - 2.935 missed
+     - 1.164 missed
+     - 2.871 missed
+     - 6.565 missed
+     - 0.880 missed
+   * - switch_stress (V)
+     - at most 1.26
+     - 0.984
+     - 0.904
+     - 0.933
+     - 0.944
+     - 1.037
+   * - switch_held (kohm)
+     - at most 5
+     - 1.44
+     - 1.77
+     - 1.14
+     - 1.54
+     - 1.08
+   * - ota_gain_swing (dB)
+     - at least 72
+     - 91.3
+     - 65.5 missed
+     - 90.2
+     - 87.9
+     - 84.5
+   * - ota_residual_offset (mV)
+     - at most 0.05
+     - 0.024
+     - 0.039
+     - 0.007
+     - 0.015
+     - 0.026
+   * - pm_integrate (deg)
+     - at least 55
+     - 59.0
+     - 59.0
+     - 54.3 missed
+     - 54.7 missed
+     - 62.9
+   * - pm_transfer (deg)
+     - at least 55
+     - 68.7
+     - 67.7
+     - 65.2
+     - 65.4
+     - 71.3
+   * - pm_calibrate (deg)
+     - at least 45
+     - 81.3
+     - 89.1
+     - 75.5
+     - 75.2
+     - 101.3
+   * - boost_p_margin (deg, with the 14 fF capacitor)
+     - at least 45
+     - 52.0
+     - 60.0
+     - 48.3
+     - 48.4
+     - 61.7
+   * - boost_n_margin (deg)
+     - at least 45
+     - 52.5
+     - 58.0
+     - 51.8
+     - 52.0
+     - 57.5
+   * - bias_startup (us)
+     - at most 5
+     - 0.089
+     - 0.095
+     - 0.072
+     - 0.083
+     - 0.104
+   * - share_settling
+     - at most 5e-5
+     - 1.8e-5
+     - 1.3e-7
+     - 5.6e-7
+     - 1.7e-5
+     - 8.2e-8
+   * - comparator_decision (ns)
+     - at most 4
+     - 1.12
+     - 0.76
+     - 0.83
+     - 1.06
+     - 0.64
+   * - comparator_noise (mV, .noise estimate)
+     - at most 0.15
+     - 0.078
+     - 0.116
+     - 0.082
+     - 0.084
+     - 0.107
+   * - comparator_kickback (mV)
+     - at most 0.03
+     - 0.0002
+     - 0.0026
+     - 0.0001
+     - 0.0002
+     - 0.0033
+
+Three rows are missed there, each probed in a working copy of its bench. The switch's boost on VREF2 leaves only about 0.6 V of gate drive at 0.6 to 0.85 V, and cap bcs shrinks the boost capacitor against the gate node, so the small boost falls from 0.67 to 0.62 V and its resistance more than doubles. The OTA loses gain at the top of the swing when fast, hot and at 1.14 V: at OUT 0.86 V the output PMOS cascode has only 93 mV across it, because the fold nodes sit 0.19 V below vdd when hot and the PMOS booster holds f2 30 mV under f1. Widening the cascode-gate bias device made it worse (58.3 dB), so a replica-biased cascode gate is needed. The integrate margin falls to 54.3 degrees when cold with cap bcs, because the smaller Cf and CL move the unity-gain frequency from 88 to 103 MHz against an unchanged phase curve; 100 fF more on OUT gave 55.7 degrees in a probe. Each miss is listed in signoff/pending.

@@ -82,7 +82,7 @@ Second review
      - The calibrate phase cancels the OTA's offset but not the comparator's, and zero charge sat exactly at code 0. A 6 mV comparator offset (about 10 codes) makes every burst from 0 to 6 fC read 0.
      - high
      - A 20 fC pedestal is stepped onto SUM after the V0 sample, so zero charge reads about 34 codes and 500 fC still fits the code range at the low-capacitance corner.
-     - The sequencer bench's converter model with +6 and -6 mV comparator offsets at 0, 2, 5 and 500 fC. The same case on transistors is not built yet.
+     - The sequencer bench's converter model with +6 and -6 mV comparator offsets at 0, 2, 5 and 500 fC, and on transistors the overload deck's zero-charge frames in three mismatch samples (row overload_zero_code).
    * - 12
      - START had no defined meaning and there was no idle state, and TEST_EN changing during INT was undefined. Holding tick 199's pattern between bursts lets SUM and Cos float.
      - medium
@@ -107,12 +107,12 @@ The first transistor channel was probed node by node at the slow corner, and the
      - Slow corner (ss, 1.14 V, -40 C): a 10/10 um transmission gate has 5.9 kohm at 0.6 V. r after CAL was 2.8 mV, a discharge stopped 6 mV short of VREF2, the halves of a reservoir were 3 to 14 mV apart after a join and V0 was 1.6 mV off, for 8 LSB of fit error. The gain bench read r as 0.02 mV because its CAL was longer than the channel's.
      - high
      - Every switch that settles a charge near VREF2 is a bootstrapped switch (spice/bootswitch.spice). The gain bench measures r after the channel's own 8-tick CAL entered with a 30 mV step.
-     - Rows linearity at slow, switch_ron, ota_residual_offset, share_settling. The join, discharge and V0 settling rows are listed in signoff/pending until their bench lands.
+     - Rows linearity at slow, switch_ron, ota_residual_offset and share_settling; bench settle (rows join_settling, discharge_settling, v0_sample), each at its own tick length and entry level.
    * - 14
      - A single NMOS switch holds about 3 fC. A charge left on SUM in every bit cycle shifts bit k's threshold by k-1 times that charge (1 fC a cycle is about 15 LSB of DNL).
      - high
      - Net charge on SUM per bit cycle at most 4 aC at every corner. The CAL switch's charge on Cos is cancelled by a plain PMOS.
-     - The bit-cycle charge bench is listed in signoff/pending until it lands. The model's dnl row is not built yet.
+     - Bench bit_charge (row bit_charge) runs bits 2 to 10 through the real sequencer with empty reservoirs. The model's dnl row is not built yet.
    * - 15
      - Every NMOS bulk is vss, so a boosted gate tied to one terminal reaches 1.7 V across a switch that closes on 0.1 V against 0.6 V (the FORCE join) or on OUT near 1.1 V (CAL after an overload).
      - high
@@ -137,7 +137,7 @@ The first transistor channel was probed node by node at the slow corner, and the
      - Overload at tt: a small burst after one above full scale reads about 3 LSB lower than the same burst before it.
      - medium
      - The frame after an overload must convert within 1 LSB of the same burst without it.
-     - The overload and mismatch deck (zero, 500 fC, 1000 fC, zero) with three mismatch samples at tt, listed in signoff/pending until it lands.
+     - Bench channel_overload (zero, 500 fC, 1000 fC, zero) with three mismatch samples at tt (rows overload_zero_code, overload_full_code, overload_recovery), which also covers the comparator-offset case of row 11.
    * - 20
      - MSB transition at tt: sixteen single-burst frames from 281 to 285.7 fC read 510 and then 512, so code 511 is missing.
      - high

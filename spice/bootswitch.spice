@@ -8,7 +8,7 @@
 .subckt bootswitch a b ref en en_b vdd vss boost=7.2u w=4u wp=2u
 
 * main switch
-* 4 um: 0.25 to 0.37 kohm from 0.1 to 1.1 V at ss, 1.14 V, -40 C with 1.0 V of boost
+* 4 um: 0.33 to 0.54 kohm from 0.1 to 0.6 V at ss, 1.14 V, -40 C with the boost on its own terminal
 xmsw a g b vss sg13_lv_nmos w={w} l=0.13u ng=2
 * parallel PMOS, for the upper end of the range and to offset the NMOS channel charge
 xmsp a en_b b vdd sg13_lv_pmos w={wp} l=0.13u ng=2
@@ -41,8 +41,8 @@ xmx3 x en cb vss sg13_lv_nmos w=0.5u l=0.13u
 xmcb cb g ref vss sg13_lv_nmos w=1u l=0.13u
 
 * gate discharge, cascoded by a device at vdd so that no drain sees the boosted gate alone
-* The two off devices below it are stacked because a single one leaks the held gate down
-* by 10 nA at 85 C.
+* The two off devices below it are stacked because a single one drew 11 nA from a held
+* gate at 85 C.
 xmg1 g vdd gm vss sg13_lv_nmos w=1u l=0.13u
 xmg2 gm en_b gs vss sg13_lv_nmos w=1u l=0.5u
 xmg3 gs en_b vss vss sg13_lv_nmos w=1u l=0.5u

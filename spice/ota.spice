@@ -24,8 +24,6 @@ xmn4 n2 md vss vss sg13_lv_nmos w=20u l=1u ng=2
 * Each booster holds its node at the twin on the mirror side, so the fold
 * sources and the NMOS mirror work at equal drain voltages.
 xbp vdd vss f2 f1 gp vbn vbp vcn vcp ota_boost_p
-* 14 fF on gp: the PMOS booster loop had 42 degrees at slow, OUT at 0.30 V
-xcgp gp vdd cap_cmim w=3u l=3u
 xbn vdd vss n2 n1 gn vbn vbp vcn vcp ota_boost_n
 
 * offset storage
@@ -41,7 +39,7 @@ xdn2 calt calb vss vss sg13_lv_nmos w=1u l=0.13u
 * Bootstrapped on VREF2, with a small plain gate that holds the loop closed through idle.
 xsb1 out inm vref2 calt calb vdd vss bootswitch w=2u wp=1u
 xsn1 out calt inm vss sg13_lv_nmos w=1u l=0.13u
-xsp1 out calb inm vdd sg13_lv_pmos w=3.3u l=0.13u
+xsp1 out calb inm vdd sg13_lv_pmos w=3.3u l=0.13u   $ returns the NMOS charge on Cos, r within 0.04 mV
 
 * SUM to VREF2
 xsb2 sum vref2 vref2 calt calb vdd vss bootswitch

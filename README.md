@@ -10,58 +10,83 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
   PD --intg--+                     +--------- Cf 1 pF ----------+
      \-dump-> VREF2                |                            |
                      +---- SUM ----+---- Cos 4 pF ---(-)\       |
-  injector ----------+             |                     OTA----+---- OUT --+-- R -- hold 2 pF (V0)
-  (Cinj, TPIN)       |   VREF2 ----|-----------------(+)/       |           |             |
-  capbank -----------+                                      CL 1 pF         +-- comparator (OUT vs V0) -- dec --+
-  P(C1,C2) T(C3,C4) N(C5,C6)                                                +-- gate -- 100k -- ATEST          |
-  pedestal 20 fF ----+                                                                                         |
-  bias --> OTA bias voltages                                                                                   |
-  CLK RST_N START TEST_EN --> sequencer <----------------------------------------------------------------------+
+  injector ----------+             |                     OTA----+---- OUT --+-- 1k -- hold 2 pF (V0)
+  (Cinj, TPIN)       |   VREF2 ----|-----------------(+)/       |           |              |
+  capbank -----------+                                      CL 1 pF         +-- preamp + StrongARM (OUT vs V0) -- dec --+
+  P(C1,C2) T(C3,C4) N(C5,C6)                                                +-- gate -- 100k -- ATEST                  |
+  pedestal 20 fF ----+                                                                                                 |
+  bias --> OTA bias voltages, preamplifier tail                                                                        |
+  CLK RST_N START TEST_EN --> sequencer <------------------------------------------------------------------------------+
                                   +--> switch phases, code[9:0], valid
+
+  Every switch that settles a charge near VREF2 (CAL pair, reset, V0 sample, share, park,
+  join, discharge, equalize) is a bootstrapped switch.
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with start-up, cascode gate voltages |
-| ota | spice/ota.spice | NMOS-input folded cascode with gain-boosted output cascodes, Cos 4 pF and its calibrate switches |
-| capbank | spice/capbank.spice | Six 0.60 pF units, per-unit share, park, join and discharge gates, drivers |
-| comparator | spice/comparator.spice | StrongARM with a hold latch on dec |
+| ota | spice/ota.spice | NMOS-input folded cascode with gain-boosted output cascodes, Cos 4 pF and its bootstrapped calibrate switches |
+| bootswitch | spice/bootswitch.spice | Bootstrapped NMOS switch with a parallel PMOS, its boost capacitor recharged in every off tick |
+| capbank | spice/capbank.spice | Six 0.60 pF units, bootstrapped share, park, join, discharge and equalize switches, drivers |
+| comparator | spice/comparator.spice | Resistor-loaded preamplifier, StrongARM with a hold latch on dec |
 | injector | spice/injector.spice | Cinj 0.25 pF with its plate driven between TPIN and VREFN |
-| channel | spice/channel.spice | Cf, CL, hold and its resistor, reset, integrate and dump switches, pedestal, ATEST gate |
+| channel | spice/channel.spice | Cf, CL, hold and its 1 kohm resistor, bootstrapped reset and sample switches, integrate and dump switches, pedestal, ATEST gate |
 | sequencer | rtl/sequencer.sv | 200-tick frame at 200 MHz, START and TEST_EN handling, code and valid |
 
 ## Results
 
-The figures below come from the CI run of commit a29cdcb on 2026-12-22 (`make citime` on a clean clone, which runs .ci/run and with it `signoff run signoff/nep_monitor_adc.toml`). Every figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The verdict of that run is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from single-bench runs on 2026-12-22 and 2026-12-23 (`signoff sim signoff/nep_monitor_adc.toml BENCH --corner C`) with the circuits as committed, and, for the rows that no later change touched, from a whole `signoff run signoff/nep_monitor_adc.toml` in the working tree on 2026-12-23. Every figure is from the schematic with estimated wire loads; the parts drawn so far are not simulated extracted. The verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt (fit error, whole channel) | at most 1.5 LSB | 0.6 | | | met |
-| linearity (fit error) | at most 1.5 LSB | 0.6 | 8.0 | 0.6 | pending at slow |
-| test_charge | at most 8 LSB | 1.08 | 2.74 | 0.40 | met |
-| power | at most 1.7 mW | 0.576 | | | met |
-| pm_integrate | at least 55 deg | 60.4 | 59.9 | 59.6 | met |
-| pm_transfer | at least 55 deg | 70.0 | 70.0 | 69.1 | met |
-| pm_calibrate | at least 45 deg | 90.8 | 83.8 | 101 | met |
-| bias_startup | at most 5 us | 0.10 | 0 | 0.09 | met |
+| linearity (fit error) | at most 1.5 LSB | 0.6 | 4.2 | 3.4 | pending |
+| test_charge | at most 8 LSB | 1.09 | 6.77 | 1.04 | met |
+| power | at most 1.7 mW | 0.628 | | | met |
+| pm_integrate | at least 55 deg | 60.4 | 59.8 | 59.5 | met |
+| pm_transfer | at least 55 deg | 69.9 | 69.9 | 69.1 | met |
+| pm_calibrate | at least 45 deg | 86.9 | 82.7 | 95.3 | met |
+| bias_startup | at most 5 us | 0.090 | 0.089 | 0.094 | met |
 | sequencer_bench (failed checks) | 0 | 0 | | | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | met |
-| ota_gain_swing (project row) | at least 72 dB | 86.0 | 91.3 | 81.3 | met |
-| ota_residual_offset (project row) | at most 0.05 mV | 0.009 | 0.020 | 0.025 | met |
-| share_settling (project row) | at most 5e-5 | 4.3e-7 | 7.1e-3 | 0 | pending at slow |
-| comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.110 | 0.083 | 0.137 | met |
-| comparator_decision (project row) | at most 4 ns | 0.83 | 1.52 | 0.57 | met |
+| ota_gain_swing (project row) | at least 72 dB | 85.9 | 91.2 | 81.3 | met |
+| ota_residual_offset (project row, channel's own CAL) | at most 0.05 mV | 0.005 | 0.023 | 0.039 | met |
+| boost_p_margin (project row) | at least 45 deg | 47.1 | 41.9 | 51.1 | pending at slow |
+| boost_n_margin (project row) | at least 45 deg | 55.1 | 52.6 | 57.4 | met |
+| share_settling (project row) | at most 5e-5 | 3.5e-7 | 1.2e-4 | 1.2e-7 | pending at slow |
+| join_settling (project row) | at most 5e-5 | 5.9e-5 | 3.1e-3 | 1.2e-6 | pending |
+| discharge_settling (project row) | at most 5e-5 | 4.4e-6 | 1.7e-4 | 3.7e-6 | pending at slow |
+| v0_sample (project row) | at most 0.05 mV | 0.018 | 0.043 | 0.008 | met |
+| bit_charge (project row) | at most 4 aC | 5.7 | 1.6 | 30.0 | pending at tt and fast |
+| switch_ron (project row) | at most 0.8 kohm | 1.26 | 2.94 | 0.90 | pending |
+| switch_stress (project row) | at most 1.26 V | 0.99 | 0.98 | 0.99 | met |
+| switch_gate_bulk_off (project row) | at most 1.26 V | 0.0002 | 0.0003 | 0.0005 | met |
+| switch_held (project row) | at most 5 kohm | 1.14 | 1.44 | 1.08 | met |
+| comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
+| comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
+| comparator_kickback (project row) | at most 0.03 mV | 0.0001 | 0.0002 | 0.0035 | met |
+| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 24 | | | met |
+| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 873 | | | met |
+| overload_recovery (project row, 3 mismatch samples) | at most 1 LSB | 0 | | | met |
 
-The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. In that run the channel at tt read codes 862, 48, 537, 211, 699 and 373 for 490, 10, 298, 106, 394 and 202 fC, and 454 for the test frame. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
+The overload, kickback, bias, comparator, switch and share figures come from the whole run; the channel, loop, gain, booster, settle and bit-charge figures come from single-bench runs after the last change to the OTA. The overload and kickback rows ran with a 14 fF capacitor on the PMOS booster's gate that was taken out afterwards, and were not run again. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught in the whole run.
+
+The drawn parts of the core are judged by signoff/core_parts.toml: the capacitor array (six units common-centroid in a ring of dummies, with Cf and CL), the bootstrapped switch and the OTA pass the kit's DRC and LVS, and the six top plates of the array carry 6.84 fF each with a spread of 0.004 fF (`signoff run signoff/core_parts.toml`, SIGNOFF PASS). The bank's switches, the core cell and its extraction are not done yet.
+
+![Capacitor array of the core](doc/core_caps.png)
 
 ## Use
 
-You need the `signoff` command installed on the machine: it is the project's sign-off, and runs every bench at the corners and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending. You also need ngspice with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog and Python 3.
+You need the `signoff` command installed on the machine: it is the project's sign-off, and runs every bench at the corners and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending. You also need ngspice with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, KLayout and Python 3.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Simulates the whole channel at tt (seven frames after reset) and prints its codes and figures |
-| `make test` | Runs the measurement tests, then `signoff run signoff/nep_monitor_adc.toml`; this is what .ci/run calls |
+| `make test` | Runs the measurement tests, draws the core's parts, then `signoff run` on signoff/nep_monitor_adc.toml and signoff/core_parts.toml; this is what .ci/run calls |
+| `make layout` | Draws the capacitor array, the bootstrapped switch and the OTA from the kit's PCells into build/layout |
+| `make crossings` | Runs the block benches at the crossings of the supply, temperature and passive corners (benches/crossings.toml), outside CI |
+| `make msb-sweep` | Sweeps single-burst frames across the MSB transition in quarter-LSB steps and prints the widths of codes 509 to 514, outside CI |
 | `make cputime` | Runs the channel bench at tt and slow, one thread each, and prints the CPU time per 1 us frame |
 | `make citime` | Runs .ci/run and prints its wall time |
 
@@ -69,7 +94,7 @@ You need the `signoff` command installed on the machine: it is the project's sig
 
 ## Frame
 
-A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer holds the calibrate pattern: the OTA in unity gain, every top plate on SUM, the photodiode dumped and the hold capacitor on OUT. A START level sampled high begins a frame two clock periods later, and frames follow back to back while START stays high. TEST_EN is sampled at tick 0.
+A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer holds the calibrate pattern: the OTA in unity gain, every top plate on SUM, the photodiode dumped and the hold capacitor on OUT. A START level sampled high begins a frame two clock periods later, and frames follow back to back while START stays high. In the clock period before a frame that starts from idle, the CAL, park and sample switches open for one tick, so that their boost capacitors are charged before tick 0. TEST_EN is sampled at tick 0.
 
 | Ticks | Phase |
 |---|---|
@@ -83,19 +108,12 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 
 ## Simulation time
 
-The channel bench simulates 7.12 us (the reset lead-in and seven frames) on one ngspice thread. `make cputime` runs it at tt and slow side by side and divides each run's CPU time by the simulated microseconds. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame.
-
-| Corner | CPU time, whole bench | CPU time per 1 us frame |
-|---|---|---|
-| tt | 611 s | 86 s |
-| slow | 668 s | 94 s |
-
-These figures come from `make cputime` on 2026-12-22 with the circuits of commit a08b01f, on a machine with 8 cores. Both corners miss the 1 min goal, which stays on the pending list.
+The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. With the bootstrapped switches the bench took about 28 min of CPU time at each of tt, slow and fast, about 3.8 min a frame, in single-bench runs on 2026-12-23 (read from the process time on a machine with 8 cores). `make cputime` was not run again after the switch change. Before it, `make cputime` gave 86 s a frame at tt and 94 s at slow with the circuits of commit a08b01f.
 
 ## CI time
 
-The CI run named under Results took 10.2 min of wall time on 8 cores (`make citime`), of which `make test` took 611 s. The goal is 30 min. The channel bench, run at the three corners side by side, takes most of that time.
+A whole `signoff run signoff/nep_monitor_adc.toml` in the working tree took 25 min of wall time and 130 min of CPU time on 8 cores on 2026-12-23, most of it the channel bench at the three corners side by side and the four-frame overload deck with three mismatch samples. The drawn parts' configuration takes under 10 s. The goal is 30 min.
 
 ## Documents
 
-doc/design_review.rst is the review table of the plan, and doc/design_notes.rst records each design failure met with its cause and fix.
+doc/design_review.rst is the review table of the plan, and doc/design_notes.rst records each design failure met with its cause and fix, and the results of the crossings run.
