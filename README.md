@@ -36,7 +36,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from single-bench runs on 2026-12-22 and 2026-12-23 (`signoff sim signoff/nep_monitor_adc.toml BENCH --corner C`) with the circuits as committed, and, for the rows that no later change touched, from a whole `signoff run signoff/nep_monitor_adc.toml` in the working tree on 2026-12-23. Every figure is from the schematic with estimated wire loads; the parts drawn so far are not simulated extracted. The verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 7e999be on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, which runs `make test` and with it `signoff run` on signoff/nep_monitor_adc.toml and signoff/core_parts.toml). Every figure is from the schematic with estimated wire loads; the parts drawn so far are not simulated extracted. The verdict of the channel's configuration is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from single-bench runs on 2026-12-22 and 2026-12-23 (`sig
 | pm_integrate | at least 55 deg | 60.4 | 59.8 | 59.5 | met |
 | pm_transfer | at least 55 deg | 69.9 | 69.9 | 69.1 | met |
 | pm_calibrate | at least 45 deg | 86.9 | 82.7 | 95.3 | met |
-| bias_startup | at most 5 us | 0.090 | 0.089 | 0.094 | met |
+| bias_startup | at most 5 us | 0.091 | 0.084 | 0.091 | met |
 | sequencer_bench (failed checks) | 0 | 0 | | | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | met |
 | ota_gain_swing (project row) | at least 72 dB | 85.9 | 91.2 | 81.3 | met |
@@ -65,12 +65,12 @@ The figures below come from single-bench runs on 2026-12-22 and 2026-12-23 (`sig
 | switch_held (project row) | at most 5 kohm | 1.14 | 1.44 | 1.08 | met |
 | comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
 | comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
-| comparator_kickback (project row) | at most 0.03 mV | 0.0001 | 0.0002 | 0.0035 | met |
-| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 24 | | | met |
-| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 873 | | | met |
+| comparator_kickback (project row) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0034 | met |
+| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 23 | | | met |
+| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 877 | | | met |
 | overload_recovery (project row, 3 mismatch samples) | at most 1 LSB | 0 | | | met |
 
-The overload, kickback, bias, comparator, switch and share figures come from the whole run; the channel, loop, gain, booster, settle and bit-charge figures come from single-bench runs after the last change to the OTA. The overload and kickback rows ran with a 14 fF capacitor on the PMOS booster's gate that was taken out afterwards, and were not run again. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught in the whole run.
+In the three mismatch samples the overload deck read 23, 871, 1023 and 23; 26, 871, 1023 and 26; and 31, 877, 1023 and 31 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
 
 The drawn parts of the core are judged by signoff/core_parts.toml: the capacitor array (six units common-centroid in a ring of dummies, with Cf and CL), the bootstrapped switch and the OTA pass the kit's DRC and LVS, and the six top plates of the array carry 6.84 fF each with a spread of 0.004 fF (`signoff run signoff/core_parts.toml`, SIGNOFF PASS). The bank's switches, the core cell and its extraction are not done yet.
 
@@ -112,7 +112,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-A whole `signoff run signoff/nep_monitor_adc.toml` in the working tree took 25 min of wall time and 130 min of CPU time on 8 cores on 2026-12-23, most of it the channel bench at the three corners side by side and the four-frame overload deck with three mismatch samples. The drawn parts' configuration takes under 10 s. The goal is 30 min.
+The CI run named under Results took 31 min of wall time and 193 min of CPU time on 8 cores, of which `make test` took 1853 s. The goal is 30 min. The channel bench at the three corners side by side takes most of it, with the four-frame overload deck in three mismatch samples and the bit-charge bench beside it. The drawn parts' configuration takes under 10 s.
 
 ## Documents
 
