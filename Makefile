@@ -1,7 +1,6 @@
 # nep-monitor-adc
 
 CONFIG := signoff/nep_monitor_adc.toml
-CONFIGS := $(CONFIG) signoff/core_parts.toml
 PYTHON ?= python3
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
@@ -21,8 +20,16 @@ sim: build/sequencer.vvp
 pytest: build/sequencer.vvp
 	$(PYTHON) -m pytest -q tests
 
+# The drawn parts first, then the drawn core beside the channel, whose long channel runs
+# leave most cores idle
 signoff: build/sequencer.vvp layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	signoff run signoff/core_parts.toml
+	@mkdir -p build
+	signoff run signoff/core.toml -j 3 > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "make: signoff/core.toml, from build/core_signoff.log"; cat build/core_signoff.log; \
+	test $$channel -eq 0 && test $$drawn -eq 0
 
 test: pytest signoff
 

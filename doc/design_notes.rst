@@ -145,10 +145,16 @@ Three recorded attempts, each a whole channel bench at slow (``signoff sim signo
 
 The probed frames point at charge left on the reservoirs rather than settling. In a probed frame at slow after attempt 2, P stood 237.5 mV and N 240.5 mV from SUM after FORCE, a 1.2% difference between the two reservoirs. Three switches account for it: T left SUM at release 2.2 mV below it (the park switch), the discharged half of N fell 2.8 mV below VREF2 when its switch opened, and the N join took 0.3 mV off both halves. A bench plate of 0.65 pF opened from VREF2 by one bootstrapped switch keeps -4 to -11 fC from slow to fast with the full boost and -1.6 to -3.7 fC with the smaller one (4 um NMOS, 2 um PMOS). A plain PMOS in parallel cancels it at one corner only, because the NMOS channel charge moves by a factor of 2.7 from slow to fast. The next step is a dummy on the floating side of each switch whose gate follows the boosted gate in opposition, so that it tracks the NMOS over corners.
 
-Drawn parts of the core
------------------------
+Drawn core
+----------
 
-scripts/draw_core.py draws the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bootstrapped switch and the OTA from the kit's PCells, taking every device size from the SPICE files. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes copies of ota.spice and bootswitch.spice without them, which the drawn parts' configuration compares against. The top-plate parasitics of the array match only because every strap has the same neighbours at the same offsets: moving one dummy strap by 1.5 um added 0.19 fF to two plates. The first OTA layout gives every unit its own drain, source and gate columns to a shared track per net, so it passes DRC and LVS but puts 30 to 100 fF on nodes whose schematic estimate is 3 to 5 fF (81 fF on f1 and f2, 97 fF on INM). It has not been simulated extracted, and it does not replace the schematic yet.
+scripts/draw_core.py draws the whole core from the kit's PCells, taking every device size from the SPICE files: the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bank's switches in two mirrored rows north and south of the array, the OTA along the south side and the reset switch at its east end. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes the LVS schematics without them (build/layout/core.spice holds spice/core.spice and every block it uses). The core is DRC clean and matches its schematic with 441 devices, and the array alone keeps a plate spread of 0.033 fF.
+
+The first bank ran every plate track the whole length of both switch rows beside the next plate, which left 110 to 300 fF on each plate and a spread of 189 fF. Each plate's switches now sit together above its own strap, every plate has the same Metal4 line through a column gap of the array, and a fitted length of extra track per plate evens out the totals (168.9 fF each, 0.013 fF apart, counting each plate's wiring to every other net with its own bottom net, since every bottom sits at VREF2 in a share). Leaving out each plate's own bottom, as the array's own row does, would drop T's wiring to VREF2 and read 3.3 fF.
+
+With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: single frames at tt read 107, 564 and 858 for 10, 298 and 490 fC (each its own run from power-up, ``signoff sim`` of channel_frame), 6.4 codes off the line through the outer two. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
+
+The OTA's wiring is 15 to 25 times the schematic's estimates (sum 336 fF, out 84 fF, inm 82 fF, f1 and f2 74 fF against 3 to 5 fF). With the OTA extracted alone, ota_loop read 59.5 and 58.3 degrees in integration at tt and slow (60.4 and 59.8 on the schematic) and 79.6 and 73.8 in calibrate (86.9 and 82.7). The core is 546.8 x 378.0 um, eight times the architecture's 0.025 mm2 goal, as a first-cut floorplan whose blocks fill about 40% of the box.
 
 V0 sample
 ---------
@@ -160,10 +166,25 @@ Net charge per bit cycle
 
 The bench bit_charge runs bits 2 to 10 through the real sequencer with both reservoirs empty (VREFP = VREFN = VREF2) and fits OUT over the cycles. Three things had to be found from the waveforms first. When T leaves SUM, OUT steps by about 8 mV and rings with a period near 5.5 ns, so OUT is averaged over each strobe tick. The chosen reservoir halves towards its fixed point at every share and the discharged half alternates, so the fit carries a 0.5^k term and a (-1)^k term beside its slope, without which the slope read 158 aC at tt. At reltol 1e-4 the levels scattered by about 50 uV between runs, so the deck runs at 1e-5. A known charge of 100 aC a cycle reads back within 3%, and 20 aC within about 5 aC, which is the bench's resolution. The figures are 5.7, 1.6 and 30.0 aC at tt, slow and fast against 4 aC. At fast, OUT drifts by -0.29 uV/ns with every switch idle, which is about 0.26 nA of leakage into SUM and 10 to 13 aC a cycle; it has not been traced to a device yet.
 
+Core loop bench
+---------------
+
+The bench core_loop runs the integration and transfer cases, each also with the ATEST load, on one core with the channel's loads around it, the loop opened between out and outf. Its first version found no operating point at slow, and where it did, T was not on SUM: a held-on bootstrapped switch has no DC path to its gate, the boost capacitor being open at DC, so the park, equalize and discharge gates sat about 0.4 V above their terminals and the transfer case crossed at 143 MHz like the integrate case. The bench now holds each such gate at its boosted level (0.75 x vdd above VREF2, 0.58 x vdd for the small boost) and the floating top plates at VREF2 through 1 GH inductors, with a nodeset on the OTA, so that one start converges at every corner. T then reaches SUM (57 MHz at slow). On the extracted core the worst margin is 65.4, 62.5 and 66.4 degrees at tt, slow and fast, in test-mode integration, where the photodiode is dumped (``signoff sim`` of core_loop with the core's layout key, 2026-12-23). With the bias block, the injector and the sample switch drawn and extracted too (``signoff run signoff/core.toml``), tt and fast read 65.8 and 66.8 degrees, but at slow the operating point of the transfer case at OUT 0.85 V fails in the transient fallback after the other cases read 63.0 degrees at worst; 1000 Newton iterations before gmin stepping did not help. The bias and injector layouts are drawn with the row placer, the bias resistor straight so that Magic extracts the schematic's length. On the schematic core it reads 55.1, 52.3 and 55.7 degrees, because the extracted wiring on SUM (335 fF) and on T lowers the crossing. At slow the photodiode's own switch (2 um and 4 um) has 17 kohm at 0.6 V, so the integrate case does not see the photodiode either, and its margin falls to that of the dumped case.
+
+Transfer settling (open)
+------------------------
+
+The bench transfer_settle runs the channel's own phases without the sequencer (power-up, idle, the boost refresh tick, CAL, RST, REL and CDS), with VREFP and VREFN 0.25 V about VREF2 so that a share leaves T 0.125 V from SUM as in bit 2 after FORCE. T is then parked on SUM and OUT steps by about 0.15 V, once falling after a P share and once rising after an N share. OUT is read 20 and 25 ns into each transfer against its level 150 ns in. It left 0.29 mV at 25 ns at tt and slow and 0.17 mV at fast, against 0.1 mV (``signoff sim`` of the bench, schematic, 2026-12-23). In a probed frame at tt, SUM jumps by 53 mV when T joins it, so the input pair steers only about half of its tail and OUT falls at about 35 mV/ns for the first 6 ns. After that the error decays with a time constant of 5.5 ns. A 23 mV step in the same deck settles with 2.6 ns, which is the transfer loop's 62 MHz crossing, and leaves 0.035 mV at 20 ns. With both booster outputs held at their DC levels the 0.15 V step left 0.68 mV at 25 ns, so the tail is not the boosters' doublet but the main loop recovering from the large step. The bias lines move by 0.1 to 0.3 mV during the step and recover over 50 ns, which leaves a further tail of about 0.015 mV on the small step. More OTA current or a smaller first step on SUM is needed. The row is listed in signoff/pending.
+
+MSB transition sweep
+--------------------
+
+``make msb-sweep`` ran on the circuits as they stand, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing and 512 is about 7 LSB wide (318.32 to 322.97 fC). So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC.
+
 Crossings
 ---------
 
-Each block's shortest bench ran at the crossings of the supply, temperature and passive ranges with ``make crossings`` (``signoff run benches/crossings.toml -j 2``, started 2026-12-22 23:49 UTC, 8 min 45 s of wall time). That run used a 14 fF capacitor on the PMOS booster and a capacitor bank whose park and discharge switches had the small boost, both of which were taken out later, so its booster, share and switch-bank figures belong to those circuits. The switch, comparator and bias benches do not depend on them.
+Each block's shortest bench ran at the crossings of the supply, temperature and passive ranges with ``make crossings`` (``signoff run benches/crossings.toml -j 2``, started 2026-12-23 02:52 UTC, 8 min 36 s of wall time), on the circuits as they stand after the bootstrapped switches, the comparator preamplifier and the boost refresh. An earlier run (2026-12-22 23:49 UTC) carried a 14 fF capacitor on the PMOS booster and a bank whose park and discharge switches had the small boost; its figures are replaced by these. The channel deck itself was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -198,67 +219,67 @@ Each block's shortest bench ran at the crossings of the supply, temperature and 
      - 1.08
    * - ota_gain_swing (dB)
      - at least 72
-     - 91.3
-     - 65.5 missed
-     - 90.2
+     - 91.2
+     - 65.1 missed
+     - 90.1
      - 87.9
-     - 84.5
+     - 84.4
    * - ota_residual_offset (mV)
      - at most 0.05
-     - 0.024
+     - 0.023
      - 0.039
      - 0.007
      - 0.015
      - 0.026
    * - pm_integrate (deg)
      - at least 55
-     - 59.0
-     - 59.0
-     - 54.3 missed
-     - 54.7 missed
-     - 62.9
+     - 59.8
+     - 59.1
+     - 54.5 missed
+     - 55.0
+     - 63.5
    * - pm_transfer (deg)
      - at least 55
-     - 68.7
-     - 67.7
-     - 65.2
-     - 65.4
-     - 71.3
+     - 69.9
+     - 68.3
+     - 66.1
+     - 66.2
+     - 72.1
    * - pm_calibrate (deg)
      - at least 45
-     - 81.3
-     - 89.1
-     - 75.5
-     - 75.2
-     - 101.3
-   * - boost_p_margin (deg, with the 14 fF capacitor)
+     - 82.7
+     - 87.7
+     - 76.0
+     - 76.0
+     - 99.8
+   * - boost_p_margin (deg)
      - at least 45
-     - 52.0
-     - 60.0
-     - 48.3
-     - 48.4
-     - 61.7
+     - 41.9 missed
+     - 52.8
+     - 39.2 missed
+     - 39.8 missed
+     - 52.6
    * - boost_n_margin (deg)
      - at least 45
-     - 52.5
-     - 58.0
-     - 51.8
+     - 52.6
+     - 58.1
+     - 51.7
      - 52.0
-     - 57.5
+     - 57.4
    * - bias_startup (us)
      - at most 5
-     - 0.089
-     - 0.095
-     - 0.072
-     - 0.083
-     - 0.104
+     - 0.084
+     - 0.091
+     - 0.069
+     - 0.081
+     - 0.099
    * - share_settling
      - at most 5e-5
-     - 1.8e-5
-     - 1.3e-7
-     - 5.6e-7
-     - 1.7e-5
-     - 8.2e-8
+     - 1.2e-04 missed
+     - 2.4e-07
+     - 9.0e-06
+     - 1.7e-04 missed
+     - 1.1e-07
    * - comparator_decision (ns)
      - at most 4
      - 1.12
@@ -279,6 +300,6 @@ Each block's shortest bench ran at the crossings of the supply, temperature and 
      - 0.0026
      - 0.0001
      - 0.0002
-     - 0.0033
+     - 0.0032
 
-Three rows are missed there, each probed in a working copy of its bench. The switch's boost on VREF2 leaves only about 0.6 V of gate drive at 0.6 to 0.85 V, and cap bcs shrinks the boost capacitor against the gate node, so the small boost falls from 0.67 to 0.62 V and its resistance more than doubles. The OTA loses gain at the top of the swing when fast, hot and at 1.14 V: at OUT 0.86 V the output PMOS cascode has only 93 mV across it, because the fold nodes sit 0.19 V below vdd when hot and the PMOS booster holds f2 30 mV under f1. Widening the cascode-gate bias device made it worse (58.3 dB), so a replica-biased cascode gate is needed. The integrate margin falls to 54.3 degrees when cold with cap bcs, because the smaller Cf and CL move the unity-gain frequency from 88 to 103 MHz against an unchanged phase curve; 100 fF more on OUT gave 55.7 degrees in a probe. Each miss is listed in signoff/pending.
+Five rows are missed there. Three of them are the slow-corner misses of the channel's own table, which the cold crossings make worse: switch_ron, share_settling and the PMOS booster margin (39.2 degrees at tt, 1.14 V, -40 C with cap bcs). The switch's boost on VREF2 leaves only about 0.6 V of gate drive at 0.6 to 0.85 V, and cap bcs shrinks the boost capacitor against the gate node, so the small boost falls from 0.67 to 0.62 V and its resistance more than doubles (6.6 kohm at ss with passives bcs). The other two were probed in working copies of their benches in the earlier run and read the same now. The OTA loses gain at the top of the swing when fast, hot and at 1.14 V: at OUT 0.86 V the output PMOS cascode has only 93 mV across it, because the fold nodes sit 0.19 V below vdd when hot and the PMOS booster holds f2 30 mV under f1. Widening the cascode-gate bias device made it worse (58.3 dB), so a replica-biased cascode gate is needed. The integrate margin falls to 54.5 degrees when cold with cap bcs, because the smaller Cf and CL move the unity-gain frequency from 88 to 103 MHz against an unchanged phase curve; 100 fF more on OUT gave 55.7 degrees in a probe. Each miss is listed in signoff/pending.

@@ -8,14 +8,14 @@ import pya
 SHOWN = {(30, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (133, 0), (134, 0),
          (30, 25), (50, 25), (67, 25), (134, 25)}
 
-# devices and the lower metals too, for the OTA
+# devices and the lower metals too, for the OTA and the switches
 DEVICES = SHOWN | {(1, 0), (5, 0), (8, 0), (10, 0), (31, 0)}
 
-# cell, layers, width and height in pixels
-PICTURES = [("core_caps", SHOWN, 900, 640), ("core_ota", DEVICES, 1500, 300)]
+# cell, layers, width and height in pixels, and labels; the whole core's labels would bury it
+PICTURES = [("core", DEVICES, 1400, 980, False), ("core_caps", SHOWN, 900, 640, True), ("core_ota", DEVICES, 1500, 300, True)]
 
 
-def picture(gds, png, shown, width, height):
+def picture(gds, png, shown, width, height, labels=True):
     if not os.path.exists(gds):
         raise RuntimeError(f"layout_png: {gds} is missing, run make layout first")
 
@@ -38,7 +38,7 @@ def picture(gds, png, shown, width, height):
 
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if labels else "false")
     view.set_config("default-text-size", "4")
     view.set_config("text-color", "#000000")
     view.max_hier()
@@ -53,8 +53,8 @@ def main():
     if globals().get("gds"):
         picture(gds, globals().get("png") or gds.replace(".gds", ".png"), DEVICES, 900, 640)
         return
-    for name, shown, width, height in PICTURES:
-        picture(f"build/layout/{name}.gds", f"doc/{name}.png", shown, width, height)
+    for name, shown, width, height, labels in PICTURES:
+        picture(f"build/layout/{name}.gds", f"doc/{name}.png", shown, width, height, labels)
 
 
 main()

@@ -84,8 +84,15 @@ def read_cell(text, cell):
     return caps, bottoms
 
 
-def plate_totals(caps, bottoms, plates=PLATES):
-    """Each plate's capacitance in fF to every net but its own unit's bottom plate."""
+def plate_nets(prefix=""):
+    """Net names of the six plates, as a flat netlist writes them under an instance (xbank_t1)."""
+    if not re.fullmatch(r"\w*", prefix):
+        raise NetlistError(f"not a net name prefix: {prefix!r}")
+    return [prefix.lower() + plate for plate in PLATES]
+
+
+def plate_totals(caps, bottoms, plates=PLATES, with_bottom=False):
+    """Each plate's capacitance in fF to every net but its own unit's bottom plate, or to every net."""
     totals = {}
     for plate in plates:
         own = bottoms.get(plate)
@@ -94,7 +101,7 @@ def plate_totals(caps, bottoms, plates=PLATES):
         touching = [(pair, farads) for pair, farads in caps.items() if plate in pair]
         if not touching:
             raise NetlistError(f"{plate} has no parasitic capacitance in the netlist")
-        totals[plate] = sum(farads for pair, farads in touching if not own & set(pair)) * 1e15
+        totals[plate] = sum(farads for pair, farads in touching if with_bottom or not own & set(pair)) * 1e15
     return totals
 
 
@@ -106,6 +113,10 @@ def main():
     parser = argparse.ArgumentParser(description="top-plate parasitics of an extracted capacitor array")
     parser.add_argument("netlist", nargs="?", help="extracted netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--cell", default="core_caps", help="subcircuit that holds the plates")
+    parser.add_argument("--prefix", default="", help="prefix of the plate nets, xbank_ for xbank_t1 in the flat core")
+    # In a share every bottom plate sits at VREF2, so wiring to a plate's own bottom net loads it
+    # as wiring to vss does. The bottom of T is VREF2 itself, which carries most of T's wiring.
+    parser.add_argument("--with-bottom", action="store_true", help="count the wiring to each plate's own bottom net too")
     args = parser.parse_args()
 
     path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -115,15 +126,16 @@ def main():
     try:
         with open(path) as file:
             text = file.read()
+        plates = plate_nets(args.prefix)
         caps, bottoms = read_cell(text, args.cell.lower())
-        totals = plate_totals(caps, bottoms)
+        totals = plate_totals(caps, bottoms, plates, args.with_bottom)
     except (OSError, NetlistError) as error:
         print(f"plate_caps: {path}: {error}", file=sys.stderr)
         return 1
 
     print(f"plate_caps: {len(caps)} capacitances in {args.cell} of {path}")
-    for plate, total in totals.items():
-        print(f"plate_{plate}_ff = {total:.4f}")
+    for plate, name in zip(PLATES, plates):
+        print(f"plate_{plate}_ff = {totals[name]:.4f}")
     print(f"plate_spread_ff = {spread(totals):.4f}")
     return 0
 

@@ -4,9 +4,9 @@ Beta-multiplier bias
 * core mirror, 10 uA
 xmp1 vbn vbp vdd vdd sg13_lv_pmos w=6.3u l=0.5u   $ 1/19 of the OTA fold source
 xmp2 vbp vbp vdd vdd sg13_lv_pmos w=6.3u l=0.5u
-xmn1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u       $ 1/5 of the OTA sink, weak inversion
+xmn1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u       $ 1/5 of the OTA sink
 xmn2 vbp vbn rs vss sg13_lv_nmos w=16u l=1u       $ K = 4
-xrs rs vss vss rppd w=1u l=45u                    $ 4.7 kohm, n VT ln 4 over 10 uA
+xrs rs vss vss rppd w=1u l=45u                    $ 11.7 kohm, 0.11 V across it at 10 uA
 
 * NMOS cascode gate
 xmp3 vcn vbp vdd vdd sg13_lv_pmos w=6.3u l=0.5u

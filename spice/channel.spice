@@ -4,22 +4,14 @@
 + cal rst intg dump samp chg eq park shp shn jp jn dp dn alt cmp inj atg ped dec
 
 * blocks
+* The core's OTA output and the plate of Cf and CL are joined here as out.
 xbias vdd vss vbn vbp vcn vcp bias
-xota vdd vss vref2 sum out cal vbn vbp vcn vcp ota
-xbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt capbank
+xcore vdd vss vref2 vrefp vrefn vbn vbp vcn vcp sum out out
++ cal rst chg eq park shp shn jp jn dp dn alt core
 xcomp vdd vss out v0 cmp dec vbn comparator
 xinj vdd vss sum tpin vrefn inj injector
 
-* integrator capacitors
-* Cf 1.00 pF: 25.76 um square, area plus perimeter terms
-xcf out sum cap_cmim w=25.76u l=25.76u
-* CL 1.00 pF: noise bandwidth at the decisions
-xcl out vss cap_cmim w=25.76u l=25.76u
-
-* reset and photodiode switches
-xrstb1 rst rst_b vdd vss channel_inverter
-xrstb2 rst_b rst_d vdd vss channel_inverter
-xrst out sum vref2 rst_d rst_b vdd vss bootswitch
+* photodiode switches
 xintg pd sum intg vdd vss channel_switch
 xdump pd vref2 dump vdd vss channel_switch
 

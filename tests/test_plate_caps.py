@@ -84,3 +84,67 @@ def test_plate_without_its_capacitor_fails(tmp_path):
     done = run(netlist)
     assert done.returncode != 0
     assert "t6" in done.stderr
+
+
+def test_core_known_answer():
+    # flat core: plates under xbank_, Cf, CL and Cos are not plates
+    caps, bottoms = plate_caps.read_cell((CASES / "core_plates_known.spice").read_text(), "core")
+    totals = plate_caps.plate_totals(caps, bottoms, plate_caps.plate_nets("xbank_"))
+    expected = {"xbank_t1": 0.6, "xbank_t2": 0.65, "xbank_t3": 0.55, "xbank_t4": 0.6, "xbank_t5": 0.6, "xbank_t6": 0.6}
+    assert totals == pytest.approx(expected, abs=1e-9)
+    assert plate_caps.spread(totals) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_core_prints_figures():
+    done = run(CASES / "core_plates_known.spice", "--cell", "core", "--prefix", "xbank_")
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert found["plate_t2_ff"] == pytest.approx(0.65)
+    assert found["plate_t3_ff"] == pytest.approx(0.55)
+    assert found["plate_spread_ff"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("case, high", [("core_plates_t1_high.spice", "t1"), ("core_plates_t6_high.spice", "t6")])
+def test_core_spread_in_both_orders(case, high):
+    done = run("--cell", "core", "--prefix", "xbank_", netlist=CASES / case)
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert found[f"plate_{high}_ff"] == pytest.approx(1.3)
+    assert found["plate_spread_ff"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_core_without_prefix_fails():
+    done = run(CASES / "core_plates_known.spice", "--cell", "core")
+    assert done.returncode != 0
+    assert "t1" in done.stderr
+
+
+@pytest.mark.parametrize("prefix", ["xcaps_", "xbank-", "xbank_t"])
+def test_core_wrong_prefix_fails(prefix):
+    done = run(CASES / "core_plates_known.spice", "--cell", "core", "--prefix", prefix)
+    assert done.returncode != 0
+    assert "plate_spread_ff" not in done.stdout
+
+
+def test_core_garbled_line_fails():
+    done = run(CASES / "core_plates_garbled.spice", "--cell", "core", "--prefix", "xbank_")
+    assert done.returncode != 0
+    assert "line 10" in done.stderr
+    assert "plate_spread_ff" not in done.stdout
+
+
+def test_core_missing_netlist_fails(tmp_path):
+    done = run("--cell", "core", "--prefix", "xbank_", netlist=tmp_path / "core.spice")
+    assert done.returncode != 0
+    assert "plate_spread_ff" not in done.stdout
+
+
+def test_core_with_bottom_known_answer():
+    # The own-bottom capacitors of the case file add 1.0, 2.0, 0.5 and 0.7 fF to t1, t3, t5 and t6
+    done = run(CASES / "core_plates_known.spice", "--cell", "core", "--prefix", "xbank_", "--with-bottom")
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert found["plate_t1_ff"] == pytest.approx(1.6)
+    assert found["plate_t3_ff"] == pytest.approx(2.55)
+    assert found["plate_t4_ff"] == pytest.approx(0.6)
+    assert found["plate_spread_ff"] == pytest.approx(2.55 - 0.6)

@@ -7,17 +7,21 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 ## Block diagram
 
 ```
-  PD --intg--+                     +--------- Cf 1 pF ----------+
-     \-dump-> VREF2                |                            |
-                     +---- SUM ----+---- Cos 4 pF ---(-)\       |
-  injector ----------+             |                     OTA----+---- OUT --+-- 1k -- hold 2 pF (V0)
-  (Cinj, TPIN)       |   VREF2 ----|-----------------(+)/       |           |              |
-  capbank -----------+                                      CL 1 pF         +-- preamp + StrongARM (OUT vs V0) -- dec --+
-  P(C1,C2) T(C3,C4) N(C5,C6)                                                +-- gate -- 100k -- ATEST                  |
-  pedestal 20 fF ----+                                                                                                 |
-  bias --> OTA bias voltages, preamplifier tail                                                                        |
-  CLK RST_N START TEST_EN --> sequencer <------------------------------------------------------------------------------+
-                                  +--> switch phases, code[9:0], valid
+                     +----------------------------- core -----------------------------+
+  PD --intg--+       |               +--------- Cf 1 pF ----------+                   |
+     \-dump-> VREF2  |               |                            |                   |
+                     |  +---- SUM ---+---- Cos 4 pF ---(-)\       |                   |
+  injector ----------+--+            |                     OTA----+-- out    outf --+ |
+  (Cinj, TPIN)       |  |  VREF2 ----|-----------------(+)/         |          |    | |
+  pedestal 20 fF ----+  |                                      reset switch   CL 1 pF |
+                     |  capbank: P(C1,C2) T(C3,C4) N(C5,C6), switches, drivers        |
+                     +------------------------------------------------------------+---+
+                                               out and outf joined as OUT ----+
+  OUT --+-- 1k -- hold 2 pF (V0)
+        +-- preamp + StrongARM (OUT vs V0) -- dec --> sequencer
+        +-- gate -- 100k -- ATEST
+  bias --> OTA bias voltages, preamplifier tail
+  CLK RST_N START TEST_EN --> sequencer --> switch phases, code[9:0], valid
 
   Every switch that settles a charge near VREF2 (CAL pair, reset, V0 sample, share, park,
   join, discharge, equalize) is a bootstrapped switch.
@@ -31,7 +35,8 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 | capbank | spice/capbank.spice | Six 0.60 pF units, bootstrapped share, park, join, discharge and equalize switches, drivers |
 | comparator | spice/comparator.spice | Resistor-loaded preamplifier, StrongARM with a hold latch on dec |
 | injector | spice/injector.spice | Cinj 0.25 pF with its plate driven between TPIN and VREFN |
-| channel | spice/channel.spice | Cf, CL, hold and its 1 kohm resistor, bootstrapped reset and sample switches, integrate and dump switches, pedestal, ATEST gate |
+| core | spice/core.spice | The drawn core: ota, capbank, Cf and CL (their driven plate is the port outf, apart from the OTA's out) and the bootstrapped reset switch |
+| channel | spice/channel.spice | The core with out and outf joined, hold and its 1 kohm resistor, bootstrapped sample switch, integrate and dump switches, pedestal, ATEST gate |
 | sequencer | rtl/sequencer.sv | 200-tick frame at 200 MHz, START and TEST_EN handling, code and valid |
 
 ## Results
@@ -72,9 +77,17 @@ The figures below come from the CI run of commit 7e999be on 2026-12-23 (`bash .c
 
 In the three mismatch samples the overload deck read 23, 871, 1023 and 23; 26, 871, 1023 and 26; and 31, 877, 1023 and 31 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
 
-The drawn parts of the core are judged by signoff/core_parts.toml: the capacitor array (six units common-centroid in a ring of dummies, with Cf and CL), the bootstrapped switch and the OTA pass the kit's DRC and LVS, and the six top plates of the array carry 6.84 fF each with a spread of 0.004 fF (`signoff run signoff/core_parts.toml`, SIGNOFF PASS). The bank's switches, the core cell and its extraction are not done yet.
+The rows above come from the schematic core. Three rows were added since that run and come from single-bench runs of 2026-12-23 on the schematic (`signoff sim signoff/nep_monitor_adc.toml BENCH --corner C`): transfer_settling (OUT 25 ns into a 0.15 V transfer, at most 0.1 mV) read 0.29, 0.29 and 0.17 mV at tt, slow and fast and is pending.
 
-![Capacitor array of the core](doc/core_caps.png)
+The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In runs of 2026-12-23 (`signoff run signoff/core.toml --only drawn`, `signoff sim signoff/core.toml core_plates` and `signoff run signoff/core.toml`) the core passes the kit's DRC and LVS (441 devices), is 546.8 x 378.0 um, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF. The channel's rows do not run on the extracted core yet, because with it the channel does not convert: single frames at tt read 107, 564 and 858 for 10, 298 and 490 fC, 6.4 codes off the line through the outer two, against 44, 531 and 856 on the schematic. SUM still couples 2.5 fF to each reservoir top through the charge switches' own metal (doc/design_notes.rst, Drawn core). At slow the core loop bench finds no operating point in the transfer case at OUT 0.85 V once the bias block is drawn too; the cases that ran read 63.0 degrees at worst.
+
+| Row (signoff/core.toml) | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| DRC, LVS, extraction of core | zero errors, match | pass | | | met |
+| core_plate_spread (project row, extracted) | at most 0.1 fF | 0.013 | | | met |
+| pm_core (extracted core, worst of integration and transfer with the ATEST load) | at least 55 deg | 65.8 | no value | 66.8 | pending at slow |
+
+![Drawn core](doc/core.png)
 
 ## Use
 
@@ -83,8 +96,8 @@ You need the `signoff` command installed on the machine: it is the project's sig
 | Command | What it does |
 |---|---|
 | `make sim` | Simulates the whole channel at tt (seven frames after reset) and prints its codes and figures |
-| `make test` | Runs the measurement tests, draws the core's parts, then `signoff run` on signoff/nep_monitor_adc.toml and signoff/core_parts.toml; this is what .ci/run calls |
-| `make layout` | Draws the capacitor array, the bootstrapped switch and the OTA from the kit's PCells into build/layout |
+| `make test` | Runs the measurement tests, draws the core, then `signoff run` on signoff/core_parts.toml, and on signoff/core.toml beside signoff/nep_monitor_adc.toml; this is what .ci/run calls |
+| `make layout` | Draws the core and its parts (capacitor array, bootstrapped switch, OTA, the bank's switches) from the kit's PCells into build/layout |
 | `make crossings` | Runs the block benches at the crossings of the supply, temperature and passive corners (benches/crossings.toml), outside CI |
 | `make msb-sweep` | Sweeps single-burst frames across the MSB transition in quarter-LSB steps and prints the widths of codes 509 to 514, outside CI |
 | `make cputime` | Runs the channel bench at tt and slow, one thread each, and prints the CPU time per 1 us frame |
@@ -108,7 +121,7 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 
 ## Simulation time
 
-The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. With the bootstrapped switches the bench took about 28 min of CPU time at each of tt, slow and fast, about 3.8 min a frame, in single-bench runs on 2026-12-23 (read from the process time on a machine with 8 cores). `make cputime` was not run again after the switch change. Before it, `make cputime` gave 86 s a frame at tt and 94 s at slow with the circuits of commit a08b01f.
+The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. `make cputime` on 2026-12-23 (schematic core, one thread each, 8 cores) took 1402 s of CPU at tt and 1449 s at slow, 192 and 198 s a frame. With the first drawn core extracted in its place, the bench took 53 min of CPU at tt. Before the bootstrapped switches, `make cputime` gave 86 s a frame at tt and 94 s at slow with the circuits of commit a08b01f.
 
 ## CI time
 
