@@ -152,7 +152,7 @@ scripts/draw_core.py draws the whole core from the kit's PCells, taking every de
 
 The first bank ran every plate track the whole length of both switch rows beside the next plate, which left 110 to 300 fF on each plate and a spread of 189 fF. Each plate's switches now sit together above its own strap, every plate has the same Metal4 line through a column gap of the array, and a fitted length of extra track per plate evens out the totals (168.9 fF each, 0.013 fF apart, counting each plate's wiring to every other net with its own bottom net, since every bottom sits at VREF2 in a share). Leaving out each plate's own bottom, as the array's own row does, would drop T's wiring to VREF2 and read 3.3 fF.
 
-With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: single frames at tt read 107, 564 and 858 for 10, 298 and 490 fC (each its own run from power-up, ``signoff sim`` of channel_frame), 6.4 codes off the line through the outer two. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
+With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: the seven-frame channel bench read 10.4 LSB of fit error at tt (codes 858, 107, 565, 255, 705 and 397 for 490, 10, 298, 106, 394 and 202 fC, and a test-mode error of 8.6 LSB; 53 min of CPU, ``signoff sim`` with the core's layout key, 2026-12-23), and single frames at tt, each its own run from power-up, read 107, 564 and 858 for 10, 298 and 490 fC. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
 
 The OTA's wiring is 15 to 25 times the schematic's estimates (sum 336 fF, out 84 fF, inm 82 fF, f1 and f2 74 fF against 3 to 5 fF). With the OTA extracted alone, ota_loop read 59.5 and 58.3 degrees in integration at tt and slow (60.4 and 59.8 on the schematic) and 79.6 and 73.8 in calibrate (86.9 and 82.7). The core is 546.8 x 378.0 um, eight times the architecture's 0.025 mm2 goal, as a first-cut floorplan whose blocks fill about 40% of the box.
 
@@ -179,7 +179,7 @@ The bench transfer_settle runs the channel's own phases without the sequencer (p
 MSB transition sweep
 --------------------
 
-``make msb-sweep`` ran on the circuits as they stand, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing and 512 is about 7 LSB wide (318.32 to 322.97 fC). So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC.
+``make msb-sweep`` ran on the circuits as they stand, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing, 512 is 7.25 LSB wide (318.32 to 322.97 fC) and 513 is 1.00 LSB wide. So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC.
 
 Crossings
 ---------

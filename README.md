@@ -41,7 +41,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from the CI run of commit 7e999be on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, which runs `make test` and with it `signoff run` on signoff/nep_monitor_adc.toml and signoff/core_parts.toml). Every figure is from the schematic with estimated wire loads; the parts drawn so far are not simulated extracted. The verdict of the channel's configuration is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 49d957e on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, which runs `make test` and with it `signoff run` on signoff/core_parts.toml, signoff/core.toml and signoff/nep_monitor_adc.toml). Every figure of the channel's configuration is from the schematic core with estimated wire loads. Its verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -60,6 +60,7 @@ The figures below come from the CI run of commit 7e999be on 2026-12-23 (`bash .c
 | boost_p_margin (project row) | at least 45 deg | 47.1 | 41.9 | 51.1 | pending at slow |
 | boost_n_margin (project row) | at least 45 deg | 55.1 | 52.6 | 57.4 | met |
 | share_settling (project row) | at most 5e-5 | 3.5e-7 | 1.2e-4 | 1.2e-7 | pending at slow |
+| transfer_settling (project row) | at most 0.1 mV | 0.29 | 0.29 | 0.17 | pending |
 | join_settling (project row) | at most 5e-5 | 5.9e-5 | 3.1e-3 | 1.2e-6 | pending |
 | discharge_settling (project row) | at most 5e-5 | 4.4e-6 | 1.7e-4 | 3.7e-6 | pending at slow |
 | v0_sample (project row) | at most 0.05 mV | 0.018 | 0.043 | 0.008 | met |
@@ -71,15 +72,13 @@ The figures below come from the CI run of commit 7e999be on 2026-12-23 (`bash .c
 | comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
 | comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
 | comparator_kickback (project row) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0034 | met |
-| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 23 | | | met |
-| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 877 | | | met |
+| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 20 | | | met |
+| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 876 | | | met |
 | overload_recovery (project row, 3 mismatch samples) | at most 1 LSB | 0 | | | met |
 
-In the three mismatch samples the overload deck read 23, 871, 1023 and 23; 26, 871, 1023 and 26; and 31, 877, 1023 and 31 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
+In the three mismatch samples the overload deck read 26, 873, 1023 and 26; 31, 876, 1023 and 31; and 20, 865, 1023 and 20 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) and the layout fault of the core's (a plate trim typed 84 um instead of 8.4 um) were caught.
 
-The rows above come from the schematic core. Three rows were added since that run and come from single-bench runs of 2026-12-23 on the schematic (`signoff sim signoff/nep_monitor_adc.toml BENCH --corner C`): transfer_settling (OUT 25 ns into a 0.15 V transfer, at most 0.1 mV) read 0.29, 0.29 and 0.17 mV at tt, slow and fast and is pending.
-
-The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In runs of 2026-12-23 (`signoff run signoff/core.toml --only drawn`, `signoff sim signoff/core.toml core_plates` and `signoff run signoff/core.toml`) the core passes the kit's DRC and LVS (441 devices), is 546.8 x 378.0 um, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF. The channel's rows do not run on the extracted core yet, because with it the channel does not convert: single frames at tt read 107, 564 and 858 for 10, 298 and 490 fC, 6.4 codes off the line through the outer two, against 44, 531 and 856 on the schematic. SUM still couples 2.5 fF to each reservoir top through the charge switches' own metal (doc/design_notes.rst, Drawn core). At slow the core loop bench finds no operating point in the transfer case at OUT 0.85 V once the bias block is drawn too; the cases that ran read 63.0 degrees at worst.
+The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the same CI run (signoff/core.toml, SIGNOFF OPEN with pm_core at slow pending) the core passes the kit's DRC and LVS (441 devices), is 546.8 x 378.0 um, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF. The channel's rows do not run on the extracted core yet, because with it the channel does not convert: the channel bench read 10.4 LSB of fit error at tt with the extracted core in its place (codes 858, 107, 565, 255, 705 and 397, against 856, 44, 531, 207, 694 and 369 on the schematic; single run of 2026-12-23). SUM still couples 2.5 fF to each reservoir top through the charge switches' own metal (doc/design_notes.rst, Drawn core). At slow the core loop bench finds no operating point in the transfer case at OUT 0.85 V once the bias block is drawn too; the cases that ran read 63.0 degrees at worst.
 
 | Row (signoff/core.toml) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -125,7 +124,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-The CI run named under Results took 31 min of wall time and 193 min of CPU time on 8 cores, of which `make test` took 1853 s. The goal is 30 min. The channel bench at the three corners side by side takes most of it, with the four-frame overload deck in three mismatch samples and the bit-charge bench beside it. The drawn parts' configuration takes under 10 s.
+The CI run named under Results took 32.7 min of wall time on 8 cores, of which `make test` took 1952 s, with a channel bench and a single-frame sweep of other work sharing the machine for its first ten minutes. The goal is 30 min. The channel bench at the three corners side by side takes most of it, with the four-frame overload deck in three mismatch samples and the bit-charge bench beside it. signoff/core.toml runs beside the channel's configuration and took 8 min there (DRC, LVS and extraction of four cells, core_loop at three corners, the plate bench and its layout fault); signoff/core_parts.toml takes under 20 s before them. The previous CI run, of commit 7e999be, took 31 min (`make test` 1853 s).
 
 ## Documents
 
