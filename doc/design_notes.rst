@@ -148,13 +148,13 @@ The probed frames point at charge left on the reservoirs rather than settling. I
 Drawn core
 ----------
 
-scripts/draw_core.py draws the whole core from the kit's PCells, taking every device size from the SPICE files: the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bank's switches in two mirrored rows north and south of the array, the OTA along the south side and the reset switch at its east end. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes the LVS schematics without them (build/layout/core.spice holds spice/core.spice and every block it uses). The core is DRC clean and matches its schematic with 441 devices, and the array alone keeps a plate spread of 0.033 fF.
+scripts/draw_core.py draws the whole core from the kit's PCells, taking every device size from the SPICE files: the capacitor array (six units common-centroid in a ring of 14 dummies, with Cf and CL), the bank's switches in two mirrored rows north and south of the array, the OTA along the south side and the reset switch at its east end. Signoff's LVS refuses the schematics' ``cparasitic`` wire loads as ideal elements, so the script also writes the LVS schematics without them (build/layout/core.spice holds spice/core.spice and every block it uses). In the CI run of commit 49d957e the core is DRC clean and matches its schematic with 441 devices, and the array alone keeps a plate spread of 0.033 fF.
 
-The first bank ran every plate track the whole length of both switch rows beside the next plate, which left 110 to 300 fF on each plate and a spread of 189 fF. Each plate's switches now sit together above its own strap, every plate has the same Metal4 line through a column gap of the array, and a fitted length of extra track per plate evens out the totals (168.9 fF each, 0.013 fF apart, counting each plate's wiring to every other net with its own bottom net, since every bottom sits at VREF2 in a share). Leaving out each plate's own bottom, as the array's own row does, would drop T's wiring to VREF2 and read 3.3 fF.
+The first bank ran every plate track the whole length of both switch rows beside the next plate, which left 110 to 300 fF on each plate and a spread of 189 fF. Each plate's switches now sit together above its own strap, every plate has the same Metal4 line through a column gap of the array, and a fitted length of extra track per plate evens out the totals (168.9 fF each, 0.013 fF apart in the plate bench of that CI run, counting each plate's wiring to every other net with its own bottom net, since every bottom sits at VREF2 in a share). Leaving out each plate's own bottom, as the array's own row does, would drop T's wiring to VREF2 and read 3.3 fF.
 
-With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: the seven-frame channel bench read 10.4 LSB of fit error at tt (codes 858, 107, 565, 255, 705 and 397 for 490, 10, 298, 106, 394 and 202 fC, and a test-mode error of 8.6 LSB; 53 min of CPU, ``signoff sim`` with the core's layout key, 2026-12-23), and single frames at tt, each its own run from power-up, read 107, 564 and 858 for 10, 298 and 490 fC. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
+With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. The 4.9 um boost capacitor first failed TV2.c, because the PCell insets its TopMetal1 0.56 um from the MIM edge; its TopVia2 was moved 0.1 um inward. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: the seven-frame channel bench read 10.4 LSB of fit error at tt (codes 858, 107, 565, 255, 705 and 397 for 490, 10, 298, 106, 394 and 202 fC, and a test-mode error of 8.6 LSB; 53 min of CPU, ``signoff sim`` with the core's layout key, 2026-12-23), and single frames at tt, each its own run from power-up, read 107, 564 and 858 for 10, 298 and 490 fC. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
 
-The OTA's wiring is 15 to 25 times the schematic's estimates (sum 336 fF, out 84 fF, inm 82 fF, f1 and f2 74 fF against 3 to 5 fF). With the OTA extracted alone, ota_loop read 59.5 and 58.3 degrees in integration at tt and slow (60.4 and 59.8 on the schematic) and 79.6 and 73.8 in calibrate (86.9 and 82.7). The core is 546.8 x 378.0 um, eight times the architecture's 0.025 mm2 goal, as a first-cut floorplan whose blocks fill about 40% of the box.
+The OTA's wiring is 15 to 25 times the schematic's estimates (sum 336 fF, out 84 fF, inm 82 fF, f1 and f2 74 fF against 3 to 5 fF, read from ``signoff extract`` of the shielded core). With the OTA extracted alone (``signoff sim`` of ota_loop with the core_ota netlist of ``signoff extract signoff/core_parts.toml core_ota`` in place of ota, 2026-12-23), ota_loop read 59.5 and 58.3 degrees in integration at tt and slow (60.4 and 59.8 on the schematic) and 79.6 and 73.8 in calibrate (86.9 and 82.7). The core is 546.8 x 378.0 um, eight times the architecture's 0.025 mm2 goal, as a first-cut floorplan whose blocks fill about 40% of the box.
 
 V0 sample
 ---------
@@ -169,12 +169,12 @@ The bench bit_charge runs bits 2 to 10 through the real sequencer with both rese
 Core loop bench
 ---------------
 
-The bench core_loop runs the integration and transfer cases, each also with the ATEST load, on one core with the channel's loads around it, the loop opened between out and outf. Its first version found no operating point at slow, and where it did, T was not on SUM: a held-on bootstrapped switch has no DC path to its gate, the boost capacitor being open at DC, so the park, equalize and discharge gates sat about 0.4 V above their terminals and the transfer case crossed at 143 MHz like the integrate case. The bench now holds each such gate at its boosted level (0.75 x vdd above VREF2, 0.58 x vdd for the small boost) and the floating top plates at VREF2 through 1 GH inductors, with a nodeset on the OTA, so that one start converges at every corner. T then reaches SUM (57 MHz at slow). On the extracted core the worst margin is 65.4, 62.5 and 66.4 degrees at tt, slow and fast, in test-mode integration, where the photodiode is dumped (``signoff sim`` of core_loop with the core's layout key, 2026-12-23). With the bias block, the injector and the sample switch drawn and extracted too (``signoff run signoff/core.toml``), tt and fast read 65.8 and 66.8 degrees, but at slow the operating point of the transfer case at OUT 0.85 V fails in the transient fallback after the other cases read 63.0 degrees at worst; 1000 Newton iterations before gmin stepping did not help. The bias and injector layouts are drawn with the row placer, the bias resistor straight so that Magic extracts the schematic's length. On the schematic core it reads 55.1, 52.3 and 55.7 degrees, because the extracted wiring on SUM (335 fF) and on T lowers the crossing. At slow the photodiode's own switch (2 um and 4 um) has 17 kohm at 0.6 V, so the integrate case does not see the photodiode either, and its margin falls to that of the dumped case.
+The bench core_loop runs the integration and transfer cases, each also with the ATEST load, on one core with the channel's loads around it, the loop opened between out and outf. Its first version found no operating point at slow, and where it did, T was not on SUM: a held-on bootstrapped switch has no DC path to its gate, the boost capacitor being open at DC, so the park, equalize and discharge gates sat about 0.4 V above their terminals and the transfer case crossed at 143 MHz like the integrate case. The bench now holds each such gate at its boosted level (0.75 x vdd above VREF2, 0.58 x vdd for the small boost) and the floating top plates at VREF2 through 1 GH inductors, with a nodeset on the OTA, so that one start converges at every corner. T then reaches SUM (57 MHz at slow). On the extracted core the worst margin is 65.4, 62.5 and 66.4 degrees at tt, slow and fast, in test-mode integration, where the photodiode is dumped (``signoff sim`` of core_loop with the core's layout key, 2026-12-23). With the bias block, the injector and the sample switch drawn and extracted too (``signoff run signoff/core.toml``), tt and fast read 65.8 and 66.8 degrees, but at slow the operating point of the transfer case at OUT 0.85 V fails in the transient fallback after the other cases read 63.0 degrees at worst; 1000 Newton iterations before gmin stepping did not help. The bias and injector layouts are drawn with the row placer, the bias resistor straight so that Magic extracts the schematic's length. The first bias layout did not draw, because its devices share names with the OTA's matched pairs (xmp1 and xmp2) and the placer split them into matched units by name; the bias and injector devices now carry a cell prefix before they are placed. On the schematic core it reads 55.1, 52.3 and 55.7 degrees, because the extracted wiring on SUM (335 fF) and on T lowers the crossing. At slow the photodiode's own switch (2 um and 4 um) has 17 kohm at 0.6 V, so the integrate case does not see the photodiode either, and its margin falls to that of the dumped case.
 
 Transfer settling (open)
 ------------------------
 
-The bench transfer_settle runs the channel's own phases without the sequencer (power-up, idle, the boost refresh tick, CAL, RST, REL and CDS), with VREFP and VREFN 0.25 V about VREF2 so that a share leaves T 0.125 V from SUM as in bit 2 after FORCE. T is then parked on SUM and OUT steps by about 0.15 V, once falling after a P share and once rising after an N share. OUT is read 20 and 25 ns into each transfer against its level 150 ns in. It left 0.29 mV at 25 ns at tt and slow and 0.17 mV at fast, against 0.1 mV (``signoff sim`` of the bench, schematic, 2026-12-23). In a probed frame at tt, SUM jumps by 53 mV when T joins it, so the input pair steers only about half of its tail and OUT falls at about 35 mV/ns for the first 6 ns. After that the error decays with a time constant of 5.5 ns. A 23 mV step in the same deck settles with 2.6 ns, which is the transfer loop's 62 MHz crossing, and leaves 0.035 mV at 20 ns. With both booster outputs held at their DC levels the 0.15 V step left 0.68 mV at 25 ns, so the tail is not the boosters' doublet but the main loop recovering from the large step. The bias lines move by 0.1 to 0.3 mV during the step and recover over 50 ns, which leaves a further tail of about 0.015 mV on the small step. More OTA current or a smaller first step on SUM is needed. The row is listed in signoff/pending.
+The bench transfer_settle runs the channel's own phases without the sequencer (power-up, idle, the boost refresh tick, CAL, RST, REL and CDS), with VREFP and VREFN 0.25 V about VREF2 so that a share leaves T 0.125 V from SUM as in bit 2 after FORCE. T is then parked on SUM and OUT steps by about 0.15 V, once falling after a P share and once rising after an N share. OUT is read 20 and 25 ns into each transfer against its level 150 ns in. The bench is kinder than the channel in four ways, so its figure is not yet the channel's: RST ends one tick early and T leaves SUM one tick early (380 ns instead of 385 ns), the other reservoir does not discharge one half during the transfer, and the pedestal is not stepped at tick 23. It left 0.29 mV at 25 ns at tt and slow and 0.17 mV at fast, against 0.1 mV (``signoff sim`` of the bench, schematic, 2026-12-23). In a probed frame at tt, SUM jumps by 53 mV when T joins it, so the input pair steers only about half of its tail and OUT falls at about 35 mV/ns for the first 6 ns. After that the error decays with a time constant of 5.5 ns. A 23 mV step in the same deck settles with 2.6 ns, which is the transfer loop's 62 MHz crossing, and leaves 0.035 mV at 20 ns. With both booster outputs held at their DC levels the 0.15 V step left 0.68 mV at 25 ns, so the tail is not the boosters' doublet but the main loop recovering from the large step. The bias lines move by 0.1 to 0.3 mV during the step and recover over 50 ns, which leaves a further tail of about 0.015 mV on the small step. More OTA current or a smaller first step on SUM is needed. The row is listed in signoff/pending.
 
 MSB transition sweep
 --------------------
