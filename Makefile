@@ -53,6 +53,13 @@ layout:
 msb-sweep: build/sequencer.vvp
 	$(PYTHON) scripts/msb_sweep.py --config benches/sweep.toml $(MSB_SWEEP_ARGS)
 
+# two-point fit of the six linearity charges, each its own single-burst frame, outside CI
+# FRAME_LINE_CONFIG = benches/sweep.toml runs them on the schematic core
+FRAME_LINE_CONFIG ?= benches/extracted.toml
+.PHONY: frame-line
+frame-line: build/sequencer.vvp layout
+	$(PYTHON) scripts/frame_line.py --config $(FRAME_LINE_CONFIG) $(FRAME_LINE_ARGS)
+
 clean:
 	rm -rf build
 

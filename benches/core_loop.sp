@@ -80,11 +80,11 @@ lsum sum vref2 1e9
 
 * boosted gates of the on switches, DC only
 * The boost capacitor leaves a held-on gate with no DC level, so the operating point gets
-* the level that the boost sets, 0.75 x vdd above ref (0.58 x vdd for the 4.9 um boost),
+* the level that the boost sets, 0.72 x vdd above ref (0.56 x vdd for the 7 um boost),
 * through 1 GH. Equalize is on in every case, park and the t5 discharge in transfer.
-vgeq geq 0 {0.6+0.75*vdd}
-vgpark gpark 0 {park_on*(0.6+0.75*vdd)}
-vgdn gdn 0 {dn_on*(0.6+0.58*vdd)}
+vgeq geq 0 {0.6+0.72*vdd}
+vgpark gpark 0 {park_on*(0.6+0.72*vdd)}
+vgdn gdn 0 {dn_on*(0.6+0.56*vdd)}
 lgbe1 xcore.xbank.xbe1.g geq 1e9
 lgbe2 xcore.xbank.xbe2.g geq 1e9
 lgbe5 xcore.xbank.xbe5.g geq 1e9
@@ -115,6 +115,12 @@ iz 0 out dc 0 ac {iac}
 .nodeset v(xcore.xota.f1)=1.05 v(xcore.xota.f2)=1.03 v(xcore.xota.md)=0.36
 .nodeset v(xcore.xota.gp)=0.52 v(xcore.xota.gn)=0.5 v(xcore.xota.n1)=0.14
 .nodeset v(xcore.xota.n2)=0.14 v(xcore.xota.tail)=0.2
+
+* start the supply and references at their sources
+* Behind their source resistors they would start at 0 V, below the nodesets above and with
+* VREF2 away from SUM across lsum. From that start the transfer case at 0.85 V ran out of
+* gmin steps at slow on the extracted bias.
+.nodeset v(vdd)={vdd} v(vref2)=0.6 v(vrefp)=1.1 v(vrefn)=0.1 v(tpin)=1.1
 
 .control
 set num_threads=1

@@ -33,9 +33,9 @@ xr1 a1 b1 vref2 en en_b vdd 0 bootswitch
 xr2 a2 b2 vref2 en en_b vdd 0 bootswitch
 xr3 a3 b3 vref2 en en_b vdd 0 bootswitch
 xr4 a4 b4 vref2 en en_b vdd 0 bootswitch
-xr5 a5 b5 vref2 en en_b vdd 0 bootswitch boost=4.9u
-xr6 a6 b6 vref2 en en_b vdd 0 bootswitch boost=4.9u
-xr7 a7 b7 vref2 en en_b vdd 0 bootswitch boost=4.9u
+xr5 a5 b5 vref2 en en_b vdd 0 bootswitch boost=7u
+xr6 a6 b6 vref2 en en_b vdd 0 bootswitch boost=7u
+xr7 a7 b7 vref2 en en_b vdd 0 bootswitch boost=7u
 xr8 a8 b8 a8 en en_b vdd 0 bootswitch
 xr9 a9 b9 a9 en en_b vdd 0 bootswitch
 xr10 a10 b10 a10 en en_b vdd 0 bootswitch
@@ -79,11 +79,11 @@ ik2 h2 k2 pwl(0 0 99.9u 0 100u 10u)
 * join in FORCE: t5 at VREF2 closed onto t6 at 0.1 V, small boost on VREF2
 xcj5 j5 0 cap_cmim w=20u l=20u
 xcj6 j6 0 cap_cmim w=20u l=20u
-xsj j5 j6 vref2 en en_b vdd 0 bootswitch boost=4.9u
+xsj j5 j6 vref2 en en_b vdd 0 bootswitch boost=7u
 .ic v(j5)=0.6 v(j6)=0.1
 * N half discharged from 0.1 V to VREF2, small boost on VREF2
 xcdn dn 0 cap_cmim w=20u l=20u
-xsdn dn vref2 vref2 en en_b vdd 0 bootswitch boost=4.9u
+xsdn dn vref2 vref2 en en_b vdd 0 bootswitch boost=7u
 .ic v(dn)=0.1
 * P half discharged from 1.07 V to VREF2, boost on VREF2
 xcdp dp 0 cap_cmim w=20u l=20u

@@ -152,9 +152,60 @@ scripts/draw_core.py draws the whole core from the kit's PCells, taking every de
 
 The first bank ran every plate track the whole length of both switch rows beside the next plate, which left 110 to 300 fF on each plate and a spread of 189 fF. Each plate's switches now sit together above its own strap, every plate has the same Metal4 line through a column gap of the array, and a fitted length of extra track per plate evens out the totals (168.9 fF each, 0.013 fF apart in the plate bench of that CI run, counting each plate's wiring to every other net with its own bottom net, since every bottom sits at VREF2 in a share). Leaving out each plate's own bottom, as the array's own row does, would drop T's wiring to VREF2 and read 3.3 fF.
 
-With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. The 4.9 um boost capacitor first failed TV2.c, because the PCell insets its TopMetal1 0.56 um from the MIM edge; its TopVia2 was moved 0.1 um inward. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: the seven-frame channel bench read 10.4 LSB of fit error at tt (codes 858, 107, 565, 255, 705 and 397 for 490, 10, 298, 106, 394 and 202 fC, and a test-mode error of 8.6 LSB; 53 min of CPU, ``signoff sim`` with the core's layout key, 2026-12-23), and single frames at tt, each its own run from power-up, read 107, 564 and 858 for 10, 298 and 490 fC. Whether the remaining couplings account for it has not been probed. A charge switch built as a T-switch, whose middle node is held at VREF2 while it is off, would take the reservoir tops off SUM. The channel's rows therefore still simulate the schematic core.
+With that first bank in its place the channel read 11.8 LSB of fit error at tt (53 min of CPU for the seven frames, ``signoff sim`` with the core's layout key, 2026-12-23), and a 10 fC burst read code 92 instead of 44. The extracted netlist coupled SUM to each reservoir top by 5.6 to 6.3 fF, SUM to b1 and b6 by 5 and 6.5 fF, and T to its share partners by 9 to 11 fF. While T sits on SUM in a transfer the other reservoir discharges one half by 0.25 to 0.5 V, and through such couplings that would put femtocoulombs on SUM at every bit, against the 4 aC budget. Shields of vss beside every charge-node track, vss-covered crossings and a vss column inside each switch cell bring SUM and T to every bottom plate under 0.05 fF. What remains is 2.5 fF from SUM to each reservoir top, almost all inside the 10 um charge switches (their own source and drain metal, about 0.12 fF per um of width), and 0.1 to 1.6 fF from T to the reservoir tops, through the share switches and 0.56 fF between neighbouring MIM units. The 4.9 um boost capacitor first failed TV2.c, because the PCell insets its TopMetal1 0.56 um from the MIM edge; its TopVia2 was moved 0.1 um inward. A vss TopMetal1 wall between units does not fit the 24 um pitch (TM1.a and TM1.b), and a 26.2 um pitch broke the core's LVS in a way that was not found in time. With the shielded core the channel still converts badly: the seven-frame channel bench read 10.4 LSB of fit error at tt (codes 858, 107, 565, 255, 705 and 397 for 490, 10, 298, 106, 394 and 202 fC, and a test-mode error of 8.6 LSB; 53 min of CPU, ``signoff sim`` with the core's layout key, 2026-12-23), and single frames at tt, each its own run from power-up, read 107, 564 and 858 for 10, 298 and 490 fC. The frames of that shielded core were then probed tick by tick (next section).
 
 The OTA's wiring is 15 to 25 times the schematic's estimates (sum 336 fF, out 84 fF, inm 82 fF, f1 and f2 74 fF against 3 to 5 fF, read from ``signoff extract`` of the shielded core). With the OTA extracted alone (``signoff sim`` of ota_loop with the core_ota netlist of ``signoff extract signoff/core_parts.toml core_ota`` in place of ota, 2026-12-23), ota_loop read 59.5 and 58.3 degrees in integration at tt and slow (60.4 and 59.8 on the schematic) and 79.6 and 73.8 in calibrate (86.9 and 82.7). The core is 546.8 x 378.0 um, eight times the architecture's 0.025 mm2 goal, as a first-cut floorplan whose blocks fill about 40% of the box.
+
+Drawn core in the channel
+-------------------------
+
+A 10 fC frame from power-up was run at tt on the shielded core and on the schematic, saving SUM, OUT, V0, the six plates and the bank's bottoms, and read tick by tick (``signoff sim`` of a working copy of benches/channel_frame.sp with ``write``, 2026-12-23). Three faults showed.
+
+- The two N halves stood 383.4 and 397.2 mV from VREF2 after FORCE. The Metal4 shields and the Metal5 cover of the two gap lines outside the side columns of the ring (the dummy lines of t4 and t6) were tied to nothing, because no join of the ring's bottom plates crosses them there. Each coupled 43.5 fF to its plate and 20 fF to vss, so t4 and t6 carried about 29 fF less than the other plates. The plate bench had summed every coupling as if each net were held and still read 0.013 fF. It now counts a net that no device ties in series with that net's own capacitance to the rest, and it reads 29.6 fF of spread on that netlist. The two lines are now joined to the ring's bottoms at its end rows.
+- The P share left t1 and t3 4.8 mV apart at the end of its second tick, where the schematic settles within one, and the bottom equalize took three ticks. The drawn switches' gates rose only 0.60 V above VREF2 (0.56 V for the equalize switch, whose boost follows its bottom plate) against 0.87 V on the schematic. The bank's drivers drove en first and en_b one stage later, and with the drawn control lines (260 to 380 fF each) en_b lagged by 0.6 ns, so each gate's discharge path still conducted while the boost charge moved onto the gate. The driver and the discharge decode now drive en_b first, which raised the drawn boost to 0.70 V.
+- The rest of the shortfall is the drawn switch cell itself, which puts about 58 fF on its boosted node against the 26 fF that the schematic assumed. The extracted cell alone, with ideal edges, gave 0.68 V of boost with its 7.2 um capacitor and gives 0.87 V with a 10 um one (``signoff sim`` of a one-switch deck on the cell's layout key, tt). The full boost capacitor is now 10 um and the small one 7 um, and the schematic carries the drawn cell's wire loads, including 0.2 fF per um of width between its terminals, which the OTA's CAL switch turns into a gain error on INM. The switch bench then reads ron_max_kohm 1.08, 1.98 and 0.88 at tt, slow and fast (1.26, 2.94 and 0.90 before) and stress_max_v 1.045 V at fast (``signoff sim`` on the schematic, 2026-12-23).
+
+With these changes, single frames from power-up on the extracted core read as below (``signoff sim`` of benches/channel_frame.sp with the core's layout key, one run per frame, 2026-12-23; ``make frame-line`` runs the same frames).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Burst (fC)
+     - tt
+     - slow
+     - fast
+   * - 10
+     - 59
+     - 53
+     - 62
+   * - 106
+     - 221
+     - 191
+     - 243
+   * - 202
+     - 381
+     - 335
+     - 423
+   * - 298
+     - 541
+     - 475
+     - 599
+   * - 394
+     - 702
+     - 622
+     - 775
+   * - 490
+     - 863
+     - 767
+     - 955
+   * - Fit error (LSB)
+     - 1.2
+     - 6.4
+     - 3.8
+
+The schematic now carries the drawn bank's wire loads too (169 fF on each top plate, most of it to the vss shields, 87 to 98 fF on each bottom and 100 to 380 fF on each control line), and its single frames at tt read the same codes as the extracted core within one code from 106 to 490 fC, but 55 instead of 59 at 10 fC (fit error 4.4 LSB). Which of the drawn couplings that the schematic lumps to vss accounts for those four codes has not been found. The four codes are not a difference of circuits. The extracted core's 10 fC frame read 55 at reltol 1e-3 and at 1e-5 and 59 only at 1e-4, and the schematic read 55 at 1e-4 and 1e-5, so that frame sits beside a step of four codes that one marginal decision settles (codes 56 to 58 were not swept).
+
+The channel's configuration now gives the core its layout key, so the channel, overload, settle, transfer and kickback benches simulate the extracted core. In the ``signoff run`` of signoff/nep_monitor_adc.toml that followed (2026-12-23) the seven-frame channel bench read 862, 55, 539, 219, 701, 379 and 461 at tt (fit error 2.6 LSB, test error 2.4 LSB), 765, 51, 473, 191, 619, 335 and 447 at slow (6.4 and 2.1 LSB) and 951, 61, 599, 239, 771, 423 and 463 at fast (6.0 and 2.9 LSB), so function_tt is missed at 2.6 LSB where the schematic with its old estimates had read 0.6. The settling rows at slow and the V0 sample at slow (0.053 mV) are worse on the extracted core, and the channel deck takes about 35 min at each corner instead of 27.
 
 V0 sample
 ---------
@@ -169,12 +220,14 @@ The bench bit_charge runs bits 2 to 10 through the real sequencer with both rese
 Core loop bench
 ---------------
 
-The bench core_loop runs the integration and transfer cases, each also with the ATEST load, on one core with the channel's loads around it, the loop opened between out and outf. Its first version found no operating point at slow, and where it did, T was not on SUM: a held-on bootstrapped switch has no DC path to its gate, the boost capacitor being open at DC, so the park, equalize and discharge gates sat about 0.4 V above their terminals and the transfer case crossed at 143 MHz like the integrate case. The bench now holds each such gate at its boosted level (0.75 x vdd above VREF2, 0.58 x vdd for the small boost) and the floating top plates at VREF2 through 1 GH inductors, with a nodeset on the OTA, so that one start converges at every corner. T then reaches SUM (57 MHz at slow). On the extracted core the worst margin is 65.4, 62.5 and 66.4 degrees at tt, slow and fast, in test-mode integration, where the photodiode is dumped (``signoff sim`` of core_loop with the core's layout key, 2026-12-23). With the bias block, the injector and the sample switch drawn and extracted too (``signoff run signoff/core.toml``), tt and fast read 65.8 and 66.8 degrees, but at slow the operating point of the transfer case at OUT 0.85 V fails in the transient fallback after the other cases read 63.0 degrees at worst; 1000 Newton iterations before gmin stepping did not help. The bias and injector layouts are drawn with the row placer, the bias resistor straight so that Magic extracts the schematic's length. The first bias layout did not draw, because its devices share names with the OTA's matched pairs (xmp1 and xmp2) and the placer split them into matched units by name; the bias and injector devices now carry a cell prefix before they are placed. On the schematic core it reads 55.1, 52.3 and 55.7 degrees, because the extracted wiring on SUM (335 fF) and on T lowers the crossing. At slow the photodiode's own switch (2 um and 4 um) has 17 kohm at 0.6 V, so the integrate case does not see the photodiode either, and its margin falls to that of the dumped case.
+The bench core_loop runs the integration and transfer cases, each also with the ATEST load, on one core with the channel's loads around it, the loop opened between out and outf. Its first version found no operating point at slow, and where it did, T was not on SUM: a held-on bootstrapped switch has no DC path to its gate, the boost capacitor being open at DC, so the park, equalize and discharge gates sat about 0.4 V above their terminals and the transfer case crossed at 143 MHz like the integrate case. The bench now holds each such gate at its boosted level (now 0.72 x vdd above VREF2, 0.56 x vdd for the small boost) and the floating top plates at VREF2 through 1 GH inductors, with a nodeset on the OTA, so that one start converges at every corner. T then reaches SUM (57 MHz at slow). On the extracted core the worst margin is 65.4, 62.5 and 66.4 degrees at tt, slow and fast, in test-mode integration, where the photodiode is dumped (``signoff sim`` of core_loop with the core's layout key, 2026-12-23). With the bias block, the injector and the sample switch drawn and extracted too, the operating point of the transfer case at OUT 0.85 V first failed at slow. The supply and reference nodes sit behind their source resistors and had no nodeset, so Newton started them at 0 V beneath the OTA's nodesets and with VREF2 apart from SUM, which the bench's 1 GH inductor joins. Every operating point then rested on gmin stepping, and one floating metal net of the drawn bias, which the extraction ties to ground through 1e15 ohm below ngspice's pivot threshold, changed the pivot order enough for this one to fail. The bench now starts vdd, VREF2, VREFP, VREFN and TPIN at their sources' levels, and 36 starts around the three levels at slow converge in at most 619 Newton iterations, where the old start needed up to 39 000 and failed twice. It then reads 65.8, 63.0 and 66.8 degrees at tt, slow and fast, with the same margins as before at the levels that converged (``signoff sim`` of core_loop on a frozen copy of the drawn core, bias and injector, 2026-12-23). Raising itl1 had not helped because an option set in the control block is dropped by the bench's reset. The bias and injector layouts are drawn with the row placer, the bias resistor straight so that Magic extracts the schematic's length. The first bias layout did not draw, because its devices share names with the OTA's matched pairs (xmp1 and xmp2) and the placer split them into matched units by name; the bias and injector devices now carry a cell prefix before they are placed. On the schematic core (the LVS netlist without wiring) it reads 55.5, 53.2 and 55.9 degrees, because the extracted wiring on SUM (335 fF) and on T lowers the crossing. At slow the photodiode's own switch (2 um and 4 um) has 17 kohm at 0.6 V, so the integrate case does not see the photodiode either, and its margin falls to that of the dumped case.
 
 Transfer settling (open)
 ------------------------
 
-The bench transfer_settle runs the channel's own phases without the sequencer (power-up, idle, the boost refresh tick, CAL, RST, REL and CDS), with VREFP and VREFN 0.25 V about VREF2 so that a share leaves T 0.125 V from SUM as in bit 2 after FORCE. T is then parked on SUM and OUT steps by about 0.15 V, once falling after a P share and once rising after an N share. OUT is read 20 and 25 ns into each transfer against its level 150 ns in. The bench is kinder than the channel in four ways, so its figure is not yet the channel's: RST ends one tick early and T leaves SUM one tick early (380 ns instead of 385 ns), the other reservoir does not discharge one half during the transfer, and the pedestal is not stepped at tick 23. It left 0.29 mV at 25 ns at tt and slow and 0.17 mV at fast, against 0.1 mV (``signoff sim`` of the bench, schematic, 2026-12-23). In a probed frame at tt, SUM jumps by 53 mV when T joins it, so the input pair steers only about half of its tail and OUT falls at about 35 mV/ns for the first 6 ns. After that the error decays with a time constant of 5.5 ns. A 23 mV step in the same deck settles with 2.6 ns, which is the transfer loop's 62 MHz crossing, and leaves 0.035 mV at 20 ns. With both booster outputs held at their DC levels the 0.15 V step left 0.68 mV at 25 ns, so the tail is not the boosters' doublet but the main loop recovering from the large step. The bias lines move by 0.1 to 0.3 mV during the step and recover over 50 ns, which leaves a further tail of about 0.015 mV on the small step. More OTA current or a smaller first step on SUM is needed. The row is listed in signoff/pending.
+The bench transfer_settle runs the channel through the real sequencer from power-up, with the channel's references, loads and tester source impedances, and measures bit 2's transfer (ticks 119 to 123), which moves OUT by about 0.15 V. Frame 1 has no burst, so bit 1 decides low, N shares with T, P discharges one half and OUT rises from 0.33 V. Frame 2 follows with a 400 fC burst, so P shares, N discharges one half and OUT falls from 0.73 V. Every control comes from the sequencer up to the clock edge of tick 123. The tester clock then stops for 150 ns, so that park stays closed and OUT can be read at its final level. OUT is read 20 and 25 ns into each transfer against its level 150 ns in. An earlier bench drove the switches from hand-written sources and was kinder than the channel: RST ended and T left SUM one tick early, the other reservoir did not discharge during the transfer and the pedestal was never stepped.
+
+On the schematic before the drawn core's changes (commit 21f96ff, ``signoff sim`` of the bench) it read 0.345, 0.358 and 0.269 mV at 25 ns at tt, slow and fast, the rising step being the worst. When T joins SUM, SUM jumps by about 65 mV and OUT first moves 25 to 29 mV through Cf beyond the end of its swing. The fold node and the booster outputs swing by 0.1 to 0.15 V during the 5 ns slew, and the remaining error then decays with 4.3 to 6 ns rather than the loop's 2.6 ns. The bias lines move by about 1 mV and recover over 30 ns, which leaves about 0.1 mV at 25 to 30 ns. Holding them at their DC levels removed that tail but left 0.41 mV at 25 ns, because the bias excursion speeds up the slew. The other reservoir's discharge switch opens 20 ns into the transfer. Its boost capacitor's bottom plate is pulled to ground while the gate still holds the tie to VREF2 on, so about 20 fC leaves VREF2 in 0.2 ns. VREF2 dips 5.5 mV through the 50 ohm pin and OUT is pushed down by 1.3 mV, which always adds to the rising step's error. With dp held low the rising step left 0.253 mV at tt and 0.289 mV at slow, and with the discharge shortened to three ticks in bits 2 to 5 it left 0.278 mV at tt (patched working copies). On the extracted core the rising step leaves 0.97 mV at tt (``signoff run`` of signoff/nep_monitor_adc.toml, 2026-12-23). The boost must be released after the gate falls (or the discharges need their own VREF2 net), and the OTA must recover faster from the first step on SUM.
 
 MSB transition sweep
 --------------------

@@ -149,6 +149,13 @@ def draw_array(drawing):
             for side in (1, -1):
                 drawing.square(VIA4, x + edge * 0.6, side * TIE_PAD, CUT)
 
+        # Tie a line outside the side columns to their bottoms, since no gap join crosses it
+        inner = column_x(4) + UNIT / 2
+        if abs(x) > inner:
+            near = inner if x > 0 else -inner
+            for row in (0, 3):
+                drawing.rect(METAL5, min(near, x), row_y(row) - 2.0, max(near, x), row_y(row) + 2.0)
+
     # Shield the gap between the two unit rows the same way
     edge = column_x(4) + UNIT / 2
     drawing.rect(METAL5, -edge, -0.5, edge, 0.5)

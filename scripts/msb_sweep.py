@@ -101,8 +101,8 @@ def frame_result(folder, charge):
 
 
 class Runner:
-    def __init__(self, config, bench, out, jobs):
-        self.config, self.bench, self.out, self.jobs = config, bench, Path(out), jobs
+    def __init__(self, config, bench, out, jobs, name="msb_sweep"):
+        self.config, self.bench, self.out, self.jobs, self.name = config, bench, Path(out), jobs, name
 
     def frame(self, corner, charge):
         folder = self.out / corner / f"q{charge:.4f}"
@@ -112,7 +112,7 @@ class Runner:
         with open(f"{folder}.log", "w") as log:
             done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
         code = frame_result(folder, charge) if done.returncode == 0 else None
-        print(f"msb_sweep: {corner} {charge:.3f} fC reads {'nothing' if code is None else int(code)}", flush=True)
+        print(f"{self.name}: {corner} {charge:.3f} fC reads {'nothing' if code is None else int(code)}", flush=True)
         return charge, code
 
     def frames(self, corner, charges):

@@ -8,6 +8,7 @@ import sys
 
 PLATES = ["t1", "t2", "t3", "t4", "t5", "t6"]
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+OPEN_OHMS = 1e12
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
@@ -43,15 +44,31 @@ def logical_lines(text):
     return lines
 
 
+def element_nodes(words):
+    """Nodes of a device or instance line, for the nets that something other than a capacitor ties."""
+    key = words[0].lower()
+    plain = [word for word in words[1:] if "=" not in word]
+    if key.startswith("x"):
+        return plain[:-1]
+    if key.startswith("m"):
+        return plain[:4]
+    if key.startswith("q"):
+        return plain[:3]
+    return plain[:2]
+
+
 def read_cell(text, cell):
-    """(capacitances {(net, net): F}, bottom plate of each cap_cmim's top plate) of one subcircuit."""
-    caps, bottoms, inside, found = {}, {}, False, False
+    """(capacitances {(net, net): F}, bottom plate of each cap_cmim's top plate, nets tied to a port
+    or a device) of one subcircuit."""
+    caps, bottoms, tied, inside, found = {}, {}, set(), False, False
     for number, line in logical_lines(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell
             found = found or inside
+            if inside:
+                tied.update(net(word) for word in words[2:] if "=" not in word)
             continue
         if key.startswith(".ends"):
             inside = False
@@ -73,15 +90,69 @@ def read_cell(text, cell):
             if first != second:
                 pair = tuple(sorted((first, second)))
                 caps[pair] = caps.get(pair, 0.0) + farads
-        elif key.startswith("x") and any(word.lower() == "cap_cmim" for word in words):
-            # Note each MIM's bottom plate, the net that its own top plate leaves out
-            if len(words) < 4:
-                raise NetlistError(f"line {number}: a cap_cmim needs two nodes: {line}")
-            bottoms.setdefault(net(words[1]), set()).add(net(words[2]))
+        elif key.startswith("r") and len(words) >= 4 and value(words[3].split("=", 1)[-1]) >= OPEN_OHMS:
+            # The extraction gives every untied net a DC path through 1e15 ohm, which ties nothing
+            continue
+        else:
+            tied.update(net(node) for node in element_nodes(words))
+            if key.startswith("x") and any(word.lower() == "cap_cmim" for word in words):
+                # Note each MIM's bottom plate, the net that its own top plate leaves out
+                if len(words) < 4:
+                    raise NetlistError(f"line {number}: a cap_cmim needs two nodes: {line}")
+                bottoms.setdefault(net(words[1]), set()).add(net(words[2]))
 
     if not found:
         raise NetlistError(f"no subcircuit {cell}")
-    return caps, bottoms
+    return caps, bottoms, tied
+
+
+def floating_nets(caps, tied):
+    """Nets that only capacitors touch, such as a piece of shield metal left without its tie."""
+    return sorted({node for pair in caps for node in pair} - set(tied))
+
+
+def solve(matrix, vector):
+    """x of matrix x = vector, by Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0.0:
+            raise NetlistError("a floating net has no capacitance to any other net")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def floating_share(caps, floating, plate):
+    """Part of a plate's capacitance to its floating neighbours that a charge on them cancels.
+
+    The plate is raised by 1 V with every tied net held, the floating nets settle with no net
+    charge, and their coupling counts only for the charge that it still draws from the plate."""
+    near = [node for node in floating if tuple(sorted((plate, node))) in caps]
+    if not near:
+        return 0.0
+    index = {node: number for number, node in enumerate(floating)}
+    matrix = [[0.0] * len(floating) for _ in floating]
+    drive = [0.0] * len(floating)
+    for (first, second), farads in caps.items():
+        for here, there in ((first, second), (second, first)):
+            if here not in index:
+                continue
+            matrix[index[here]][index[here]] += farads
+            if there in index:
+                matrix[index[here]][index[there]] -= farads
+            elif there == plate:
+                drive[index[here]] += farads
+    levels = solve(matrix, drive)
+    return sum(caps[tuple(sorted((plate, node)))] * levels[index[node]] for node in near)
 
 
 def plate_nets(prefix=""):
@@ -91,8 +162,11 @@ def plate_nets(prefix=""):
     return [prefix.lower() + plate for plate in PLATES]
 
 
-def plate_totals(caps, bottoms, plates=PLATES, with_bottom=False):
-    """Each plate's capacitance in fF to every net but its own unit's bottom plate, or to every net."""
+def plate_totals(caps, bottoms, plates=PLATES, with_bottom=False, tied=None):
+    """Each plate's capacitance in fF to every net but its own unit's bottom plate, or to every net.
+
+    Given the tied nets, a floating net counts in series with its own capacitance to the rest."""
+    floating = floating_nets(caps, tied) if tied is not None else []
     totals = {}
     for plate in plates:
         own = bottoms.get(plate)
@@ -101,7 +175,8 @@ def plate_totals(caps, bottoms, plates=PLATES, with_bottom=False):
         touching = [(pair, farads) for pair, farads in caps.items() if plate in pair]
         if not touching:
             raise NetlistError(f"{plate} has no parasitic capacitance in the netlist")
-        totals[plate] = sum(farads for pair, farads in touching if with_bottom or not own & set(pair)) * 1e15
+        direct = sum(farads for pair, farads in touching if with_bottom or not own & set(pair))
+        totals[plate] = (direct - floating_share(caps, floating, plate)) * 1e15
     return totals
 
 
@@ -127,13 +202,19 @@ def main():
         with open(path) as file:
             text = file.read()
         plates = plate_nets(args.prefix)
-        caps, bottoms = read_cell(text, args.cell.lower())
-        totals = plate_totals(caps, bottoms, plates, args.with_bottom)
+        caps, bottoms, tied = read_cell(text, args.cell.lower())
+        totals = plate_totals(caps, bottoms, plates, args.with_bottom, tied)
+        floating = floating_nets(caps, tied)
     except (OSError, NetlistError) as error:
         print(f"plate_caps: {path}: {error}", file=sys.stderr)
         return 1
 
     print(f"plate_caps: {len(caps)} capacitances in {args.cell} of {path}")
+    for plate in plates:
+        for node in floating:
+            farads = caps.get(tuple(sorted((plate, node))), 0.0)
+            if farads:
+                print(f"plate_caps: {plate} couples {farads * 1e15:.2f} fF to {node}, which no device ties")
     for plate, name in zip(PLATES, plates):
         print(f"plate_{plate}_ff = {totals[name]:.4f}")
     print(f"plate_spread_ff = {spread(totals):.4f}")

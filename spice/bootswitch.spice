@@ -1,11 +1,11 @@
 * Bootstrapped switch
 
-* The gate is lifted by the boost capacitor to about 0.75 x vdd above ref while the
+* The gate is lifted by the boost capacitor to about 0.72 x vdd above ref while the
 * switch is on. ref is a fixed node (VREF2) or the switch's own lower terminal where that
 * terminal is driven, so that no gate-source or gate-drain voltage exceeds 1.26 V at fast.
 * A floating plate never serves as ref, because the boost's bottom plate takes its
 * charge from ref at every turn-on.
-.subckt bootswitch a b ref en en_b vdd vss boost=7.2u w=4u wp=2u
+.subckt bootswitch a b ref en en_b vdd vss boost=10u w=4u wp=2u
 
 * main switch
 * 4 um: 0.33 to 0.54 kohm from 0.1 to 0.6 V at ss, 1.14 V, -40 C with the boost on its own terminal
@@ -14,8 +14,8 @@ xmsw a g b vss sg13_lv_nmos w={w} l=0.13u ng=2
 xmsp a en_b b vdd sg13_lv_pmos w={wp} l=0.13u ng=2
 
 * boost capacitor
-* 7.2 um square, 78 fF against about 26 fF on the gate node: 0.75 x vdd of boost.
-* 4.9 um, 36 fF: 0.58 x vdd, for a switch that closes onto 0.1 V with its boost on VREF2.
+* 10 um square, 150 fF against about 58 fF on the drawn gate node: 0.72 x vdd of boost.
+* 7 um, 74 fF: 0.56 x vdd, for a switch that closes onto 0.1 V with its boost on VREF2.
 xcb ct cb cap_cmim w={boost} l={boost}
 
 * recharge while off
@@ -47,8 +47,24 @@ xmg1 g vdd gm vss sg13_lv_nmos w=1u l=0.13u
 xmg2 gm en_b gs vss sg13_lv_nmos w=1u l=0.5u
 xmg3 gs en_b vss vss sg13_lv_nmos w=1u l=0.5u
 
-* estimated wire loads
-xwg g vss cparasitic c=2f
-xwct ct vss cparasitic c=2f
-xwcb cb vss cparasitic c=2f
+* wire loads of the drawn cell, from its extraction
+xwg g vss cparasitic c=3.0f
+xwgv g vdd cparasitic c=1.2f
+xwgb g b cparasitic c=1.0f
+xwgen g en_b cparasitic c=3.8f
+xwgct g ct cparasitic c=3.6f
+xwgcb g cb cparasitic c=1.8f
+xwct ct vss cparasitic c=5.8f
+xwctv ct vdd cparasitic c=1.2f
+xwctcb ct cb cparasitic c=6.6f
+xwctx ct x cparasitic c=1.7f
+xwcb cb vss cparasitic c=5.2f
+xwcbx cb x cparasitic c=6.3f
+xwxen x en cparasitic c=3.9f
+xwa a vss cparasitic c=5.2f
+xwb b vss cparasitic c=4.8f
+* the main switch's fingers couple its terminals by about 0.2 fF per um of width
+xwab a b cparasitic c={2e-10*w}
+xwaen a en_b cparasitic c=0.4f
+xwben b en_b cparasitic c=1.4f
 .ends bootswitch

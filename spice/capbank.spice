@@ -53,13 +53,13 @@ xp6 t6 sum chg_d chg_b vdd vss capbank_switch
 
 * join switches
 xj12 t1 t2 vref2 jp_d jp_b vdd vss bootswitch
-xj56 t5 t6 vref2 jn_d jn_b vdd vss bootswitch boost=4.9u
+xj56 t5 t6 vref2 jn_d jn_b vdd vss bootswitch boost=7u
 
 * discharge switches
 xd1 t1 vref2 vref2 dp1_d dp1_b vdd vss bootswitch
 xd2 t2 vref2 vref2 dp2_d dp2_b vdd vss bootswitch
-xd5 t5 vref2 vref2 dn5_d dn5_b vdd vss bootswitch boost=4.9u
-xd6 t6 vref2 vref2 dn6_d dn6_b vdd vss bootswitch boost=4.9u
+xd5 t5 vref2 vref2 dn5_d dn5_b vdd vss bootswitch boost=7u
+xd6 t6 vref2 vref2 dn6_d dn6_b vdd vss bootswitch boost=7u
 
 * plate matching dummies
 * Every top plate carries four switch terminals and one hold gate of the same sizes, so
@@ -83,39 +83,45 @@ xbe2 b2 vref2 b2 eq_d eq_b vdd vss bootswitch
 xbe5 b5 vref2 vref2 eq_d eq_b vdd vss bootswitch
 xbe6 b6 vref2 vref2 eq_d eq_b vdd vss bootswitch
 
-* estimated wire loads
-xw1 t1 vss cparasitic c=5f
-xw2 t2 vss cparasitic c=5f
-xw3 t3 vss cparasitic c=5f
-xw4 t4 vss cparasitic c=5f
-xw5 t5 vss cparasitic c=5f
-xw6 t6 vss cparasitic c=5f
-xwb1 b1 vss cparasitic c=3f
-xwb2 b2 vss cparasitic c=3f
-xwb5 b5 vss cparasitic c=3f
-xwb6 b6 vss cparasitic c=3f
-xwchg chg_d vss cparasitic c=10f
-xwchgb chg_b vss cparasitic c=10f
-xweq eq_d vss cparasitic c=5f
-xweqb eq_b vss cparasitic c=5f
-xwpark park_d vss cparasitic c=4f
-xwparkb park_b vss cparasitic c=4f
-xwshp shp_d vss cparasitic c=4f
-xwshpb shp_b vss cparasitic c=4f
-xwshn shn_d vss cparasitic c=4f
-xwshnb shn_b vss cparasitic c=4f
-xwjp jp_d vss cparasitic c=2f
-xwjpb jp_b vss cparasitic c=2f
-xwjn jn_d vss cparasitic c=2f
-xwjnb jn_b vss cparasitic c=2f
-xwdp1 dp1_d vss cparasitic c=2f
-xwdp1b dp1_b vss cparasitic c=2f
-xwdp2 dp2_d vss cparasitic c=2f
-xwdp2b dp2_b vss cparasitic c=2f
-xwdn5 dn5_d vss cparasitic c=2f
-xwdn5b dn5_b vss cparasitic c=2f
-xwdn6 dn6_d vss cparasitic c=2f
-xwdn6b dn6_b vss cparasitic c=2f
+* wire loads of the drawn bank, from its extraction
+* Each top plate carries about 169 fF, most of it to the vss shields beside its tracks. Couplings
+* between control lines are lumped to vss.
+xw1 t1 vss cparasitic c=166f
+xw2 t2 vss cparasitic c=166f
+xw3 t3 vss cparasitic c=169f
+xw4 t4 vss cparasitic c=169f
+xw5 t5 vss cparasitic c=166f
+xw6 t6 vss cparasitic c=166f
+xws1 t1 sum cparasitic c=2.5f
+xws2 t2 sum cparasitic c=2.5f
+xws5 t5 sum cparasitic c=2.5f
+xws6 t6 sum cparasitic c=2.5f
+xwb1 b1 vss cparasitic c=98f
+xwb2 b2 vss cparasitic c=97f
+xwb5 b5 vss cparasitic c=87f
+xwb6 b6 vss cparasitic c=88f
+xwchg chg_d vss cparasitic c=326f
+xwchgb chg_b vss cparasitic c=382f
+xweq eq_d vss cparasitic c=345f
+xweqb eq_b vss cparasitic c=362f
+xwpark park_d vss cparasitic c=283f
+xwparkb park_b vss cparasitic c=260f
+xwshp shp_d vss cparasitic c=273f
+xwshpb shp_b vss cparasitic c=267f
+xwshn shn_d vss cparasitic c=264f
+xwshnb shn_b vss cparasitic c=275f
+xwjp jp_d vss cparasitic c=122f
+xwjpb jp_b vss cparasitic c=120f
+xwjn jn_d vss cparasitic c=116f
+xwjnb jn_b vss cparasitic c=133f
+xwdp1 dp1_d vss cparasitic c=104f
+xwdp1b dp1_b vss cparasitic c=107f
+xwdp2 dp2_d vss cparasitic c=178f
+xwdp2b dp2_b vss cparasitic c=160f
+xwdn5 dn5_d vss cparasitic c=156f
+xwdn5b dn5_b vss cparasitic c=186f
+xwdn6 dn6_d vss cparasitic c=107f
+xwdn6b dn6_b vss cparasitic c=116f
 .ends capbank
 
 * top-plate transmission gate
@@ -141,14 +147,14 @@ xp a en_b b vdd sg13_lv_pmos w=1u l=0.13u
 
 * buffer, true and complement
 .subckt capbank_driver in out_b out vdd vss
-* small input stage keeps the sequencer's load light
-xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+* out_b is driven first, so that a bootstrapped gate's discharge path lets go before its
+* boost is released. With out first, out_b lagged by 0.6 ns in the drawn bank and the
+* boost on VREF2 fell from 0.70 to 0.60 V.
 * up to eight gate pairs, near 0.2 pF: 0.2 ns edges
-xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn3 out_b out vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xp3 out_b out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn2 out_b in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp2 out_b in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn3 out out_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp3 out out_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 .ends capbank_driver
 
 * inverter
@@ -159,13 +165,11 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * enable and select, true and complement
 .subckt capbank_decode en sel out_b out vdd vss
-xn1 nd en mid vss sg13_lv_nmos w=1u l=0.13u
-xn2 mid sel vss vss sg13_lv_nmos w=1u l=0.13u
-xp1 nd en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2 nd sel vdd vdd sg13_lv_pmos w=1u l=0.13u
-* one switch pair each
-xn3 out nd vss vss sg13_lv_nmos w=1u l=0.13u
-xp3 out nd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn4 out_b out vss vss sg13_lv_nmos w=1u l=0.13u
-xp4 out_b out vdd vdd sg13_lv_pmos w=2u l=0.13u
+* one switch pair each, out_b from the gate itself and out after it
+xn1 out_b en mid vss sg13_lv_nmos w=2u l=0.13u
+xn2 mid sel vss vss sg13_lv_nmos w=2u l=0.13u
+xp1 out_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 out_b sel vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn3 out out_b vss vss sg13_lv_nmos w=1u l=0.13u
+xp3 out out_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends capbank_decode

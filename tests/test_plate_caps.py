@@ -29,7 +29,8 @@ def figures(text):
 
 def test_known_answer():
     # own bottoms left out, rc pieces and c= values summed, 0.25 fF not 0.5 or 0.125
-    caps, bottoms = plate_caps.read_cell((CASES / "plate_caps_known.spice").read_text(), "core_caps")
+    caps, bottoms, tied = plate_caps.read_cell((CASES / "plate_caps_known.spice").read_text(), "core_caps")
+    assert plate_caps.floating_nets(caps, tied) == []
     totals = plate_caps.plate_totals(caps, bottoms)
     expected = {"t1": 2.25, "t2": 1.5, "t3": 1.0, "t4": 1.0, "t5": 2.0, "t6": 2.0}
     assert totals == pytest.approx(expected, abs=1e-9)
@@ -88,7 +89,7 @@ def test_plate_without_its_capacitor_fails(tmp_path):
 
 def test_core_known_answer():
     # flat core: plates under xbank_, Cf, CL and Cos are not plates
-    caps, bottoms = plate_caps.read_cell((CASES / "core_plates_known.spice").read_text(), "core")
+    caps, bottoms, tied = plate_caps.read_cell((CASES / "core_plates_known.spice").read_text(), "core")
     totals = plate_caps.plate_totals(caps, bottoms, plate_caps.plate_nets("xbank_"))
     expected = {"xbank_t1": 0.6, "xbank_t2": 0.65, "xbank_t3": 0.55, "xbank_t4": 0.6, "xbank_t5": 0.6, "xbank_t6": 0.6}
     assert totals == pytest.approx(expected, abs=1e-9)
@@ -148,3 +149,43 @@ def test_core_with_bottom_known_answer():
     assert found["plate_t3_ff"] == pytest.approx(2.55)
     assert found["plate_t4_ff"] == pytest.approx(0.6)
     assert found["plate_spread_ff"] == pytest.approx(2.55 - 0.6)
+
+
+def test_floating_shield_counts_in_series():
+    # xbank_t4 reaches vss through net_a (0.3 fF) and xbank_t1 through net_a and net_b (0.4 and 0.4 in
+    # series), so net_a adds 0.6 in series with 0.5 fF; counted directly it would add 0.6
+    caps, bottoms, tied = plate_caps.read_cell((CASES / "core_plates_floating.spice").read_text(), "core")
+    assert plate_caps.floating_nets(caps, tied) == ["net_a", "net_b"]
+    totals = plate_caps.plate_totals(caps, bottoms, plate_caps.plate_nets("xbank_"), tied=tied)
+    assert totals["xbank_t4"] == pytest.approx(0.6 + 1 / (1 / 0.6 + 1 / 0.5), abs=1e-9)
+    assert totals["xbank_t1"] == pytest.approx(0.6 + 1 / (1 / 0.4 + 1 / 0.4 + 1 / 0.9), abs=1e-9)
+    assert totals["xbank_t2"] == pytest.approx(0.65, abs=1e-9)
+
+
+def test_floating_shield_printed():
+    done = run(CASES / "core_plates_floating.spice", "--cell", "core", "--prefix", "xbank_")
+    assert done.returncode == 0
+    assert "xbank_t4 couples 0.60 fF to net_a" in done.stdout
+    found = figures(done.stdout)
+    assert found["plate_t4_ff"] == pytest.approx(0.6 + 1 / (1 / 0.6 + 1 / 0.5), abs=1e-4)
+
+
+def test_lone_floating_piece_adds_nothing(tmp_path):
+    # A piece of metal that couples to the plate alone follows it and draws no charge
+    text = (CASES / "core_plates_known.spice").read_text().replace(".ends core", "Cw30 xbank_t2 net_c 0.2f\n.ends core")
+    netlist = tmp_path / "lone.spice"
+    netlist.write_text(text)
+    done = run(netlist, "--cell", "core", "--prefix", "xbank_")
+    assert done.returncode == 0
+    assert figures(done.stdout)["plate_t2_ff"] == pytest.approx(0.65, abs=1e-4)
+
+
+def test_extraction_dc_path_ties_nothing(tmp_path):
+    # An untied net keeps its series reading with the extraction's 1e15 ohm to ground, not with 1 ohm
+    text = (CASES / "core_plates_floating.spice").read_text()
+    for ohms, expected in (("1e15", 0.6 + 1 / (1 / 0.6 + 1 / 0.5)), ("1", 1.2)):
+        netlist = tmp_path / f"rfloat_{ohms}.spice"
+        netlist.write_text(text.replace(".ends core", f"Rfloat0 net_a 0 {ohms}\n.ends core"))
+        done = run(netlist, "--cell", "core", "--prefix", "xbank_")
+        assert done.returncode == 0
+        assert figures(done.stdout)["plate_t4_ff"] == pytest.approx(expected, abs=1e-4)

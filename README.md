@@ -41,50 +41,50 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from the CI run of commit 49d957e on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, which runs `make test` and with it `signoff run` on signoff/core_parts.toml, signoff/core.toml and signoff/nep_monitor_adc.toml). Every figure of the channel's configuration is from the schematic core with estimated wire loads. Its verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from `signoff run` of signoff/nep_monitor_adc.toml and of signoff/core.toml on 2026-12-23, on the sources of the commit that added the drawn core to the channel's configuration. Every bench that holds the core (channel, overload, settle, transfer settling, comparator kickback) simulates the core extracted from its layout; the block benches of the OTA, the capacitor bank and the bootstrapped switch simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_tt (fit error, whole channel) | at most 1.5 LSB | 0.6 | | | met |
-| linearity (fit error) | at most 1.5 LSB | 0.6 | 4.2 | 3.4 | pending |
-| test_charge | at most 8 LSB | 1.09 | 6.77 | 1.04 | met |
-| power | at most 1.7 mW | 0.628 | | | met |
-| pm_integrate | at least 55 deg | 60.4 | 59.8 | 59.5 | met |
-| pm_transfer | at least 55 deg | 69.9 | 69.9 | 69.1 | met |
-| pm_calibrate | at least 45 deg | 86.9 | 82.7 | 95.3 | met |
-| bias_startup | at most 5 us | 0.091 | 0.084 | 0.091 | met |
+| function_tt (fit error, whole channel, extracted core) | at most 1.5 LSB | 2.6 | | | pending |
+| linearity (fit error, extracted core) | at most 1.5 LSB | 2.6 | 6.4 | 6.0 | pending |
+| test_charge (extracted core) | at most 8 LSB | 2.41 | 2.06 | 2.87 | met |
+| power (extracted core) | at most 1.7 mW | 0.668 | | | met |
+| pm_integrate | at least 55 deg | 60.6 | 60.2 | 59.8 | met |
+| pm_transfer | at least 55 deg | 70.1 | 70.1 | 69.2 | met |
+| pm_calibrate | at least 45 deg | 86.2 | 81.7 | 95.0 | met |
+| bias_startup | at most 5 us | 0.098 | 0.078 | 0.083 | met |
 | sequencer_bench (failed checks) | 0 | 0 | | | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | met |
 | ota_gain_swing (project row) | at least 72 dB | 85.9 | 91.2 | 81.3 | met |
-| ota_residual_offset (project row, channel's own CAL) | at most 0.05 mV | 0.005 | 0.023 | 0.039 | met |
-| boost_p_margin (project row) | at least 45 deg | 47.1 | 41.9 | 51.1 | pending at slow |
-| boost_n_margin (project row) | at least 45 deg | 55.1 | 52.6 | 57.4 | met |
-| share_settling (project row) | at most 5e-5 | 3.5e-7 | 1.2e-4 | 1.2e-7 | pending at slow |
-| transfer_settling (project row) | at most 0.1 mV | 0.29 | 0.29 | 0.17 | pending |
-| join_settling (project row) | at most 5e-5 | 5.9e-5 | 3.1e-3 | 1.2e-6 | pending |
-| discharge_settling (project row) | at most 5e-5 | 4.4e-6 | 1.7e-4 | 3.7e-6 | pending at slow |
-| v0_sample (project row) | at most 0.05 mV | 0.018 | 0.043 | 0.008 | met |
-| bit_charge (project row) | at most 4 aC | 5.7 | 1.6 | 30.0 | pending at tt and fast |
-| switch_ron (project row) | at most 0.8 kohm | 1.26 | 2.94 | 0.90 | pending |
-| switch_stress (project row) | at most 1.26 V | 0.99 | 0.98 | 0.99 | met |
-| switch_gate_bulk_off (project row) | at most 1.26 V | 0.0002 | 0.0003 | 0.0005 | met |
-| switch_held (project row) | at most 5 kohm | 1.14 | 1.44 | 1.08 | met |
+| ota_residual_offset (project row, channel's own CAL) | at most 0.05 mV | 0.015 | 0.039 | 0.048 | met |
+| boost_p_margin (project row) | at least 45 deg | 47.5 | 42.0 | 51.4 | pending at slow |
+| boost_n_margin (project row) | at least 45 deg | 55.0 | 52.6 | 57.5 | met |
+| share_settling (project row) | at most 5e-5 | 4.0e-6 | 2.9e-3 | 2.7e-7 | pending at slow |
+| transfer_settling (project row, extracted core) | at most 0.1 mV | 0.97 | 0.92 | 0.91 | pending |
+| join_settling (project row, extracted core) | at most 5e-5 | 8.4e-5 | 2.2e-2 | 1.0e-6 | pending |
+| discharge_settling (project row, extracted core) | at most 5e-5 | 1.9e-6 | 4.9e-4 | 1.4e-6 | pending at slow |
+| v0_sample (project row, extracted core) | at most 0.05 mV | 0.020 | 0.053 | 0.008 | pending at slow |
+| bit_charge (project row) | at most 4 aC | 7.3 | 2.3 | 33.4 | pending at tt and fast |
+| switch_ron (project row) | at most 0.8 kohm | 1.08 | 1.96 | 0.875 | pending |
+| switch_stress (project row) | at most 1.26 V | 1.02 | 0.98 | 1.05 | met |
+| switch_gate_bulk_off (project row) | at most 1.26 V | 0.0020 | 0.0016 | 0.0019 | met |
+| switch_held (project row) | at most 5 kohm | 0.91 | 1.41 | 1.08 | met |
 | comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
 | comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
-| comparator_kickback (project row) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0034 | met |
-| overload_zero_code (project row, 3 mismatch samples) | at least 1 | 20 | | | met |
-| overload_full_code (project row, 3 mismatch samples) | at most 1022 | 876 | | | met |
-| overload_recovery (project row, 3 mismatch samples) | at most 1 LSB | 0 | | | met |
+| comparator_kickback (project row, extracted core) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0035 | met |
+| overload_zero_code (project row, 3 mismatch samples, extracted core) | at least 1 | 31 | | | met |
+| overload_full_code (project row, 3 mismatch samples, extracted core) | at most 1022 | 878 | | | met |
+| overload_recovery (project row, 3 mismatch samples, extracted core) | at most 1 LSB | 0 | | | met |
 
-In the three mismatch samples the overload deck read 26, 873, 1023 and 26; 31, 876, 1023 and 31; and 20, 865, 1023 and 20 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 856, 44, 531, 207, 694 and 369 at tt for 490, 10, 298, 106, 394 and 202 fC, and 449 for the test frame; 768, 39, 474, 184, 618, 328 and 448 at slow; 950, 47, 591, 231, 767, 411 and 453 at fast. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) and the layout fault of the core's (a plate trim typed 84 um instead of 8.4 um) were caught.
+In the three mismatch samples the overload deck read 31, 871, 1023 and 31; 31, 877, 1023 and 31; and 35, 878, 1023 and 35 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 862, 55, 539, 219, 701 and 379 at tt for 490, 10, 298, 106, 394 and 202 fC, and 461 for the test frame; 765, 51, 473, 191, 619, 335 and 447 at slow; 951, 61, 599, 239, 771, 423 and 463 at fast. The 10 fC frame sits beside a step of four codes that one marginal decision settles: in single-frame runs on the same extracted core it read 59 at reltol 1e-4 and 55 at 1e-3 and 1e-5, and with 59 the fit error at tt would be 1.2 LSB. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
 
-The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the same CI run (signoff/core.toml, SIGNOFF OPEN with pm_core at slow pending) the core passes the kit's DRC and LVS (441 devices), is 546.8 x 378.0 um, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF. The channel's rows do not run on the extracted core yet, because with it the channel does not convert: the channel bench read 10.4 LSB of fit error at tt with the extracted core in its place (codes 858, 107, 565, 255, 705 and 397, against 856, 44, 531, 207, 694 and 369 on the schematic; single run of 2026-12-23). SUM still couples 2.5 fF to each reservoir top through the charge switches' own metal (doc/design_notes.rst, Drawn core). At slow the core loop bench finds no operating point in the transfer case at OUT 0.85 V once the bias block is drawn too; the cases that ran read 63.0 degrees at worst.
+The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above signoff/core.toml passes every row: the core passes the kit's DRC and LVS, is 0.196 mm2, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 84 um instead of 8.4 um) was caught. Probing the extracted core tick by tick found two layout faults and one circuit fault, each fixed (doc/design_notes.rst, Drawn core in the channel): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, and boost capacitors sized for a gate node a third as large as the drawn one.
 
 | Row (signoff/core.toml) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | DRC, LVS, extraction of core | zero errors, match | pass | | | met |
 | core_plate_spread (project row, extracted) | at most 0.1 fF | 0.013 | | | met |
-| pm_core (extracted core, worst of integration and transfer with the ATEST load) | at least 55 deg | 65.8 | no value | 66.8 | pending at slow |
+| pm_core (extracted core, worst of integration and transfer with the ATEST load) | at least 55 deg | 65.8 | 63.0 | 66.8 | met |
 
 ![Drawn core](doc/core.png)
 
@@ -98,6 +98,7 @@ You need the `signoff` command installed on the machine: it is the project's sig
 | `make test` | Runs the measurement tests, draws the core, then `signoff run` on signoff/core_parts.toml, and on signoff/core.toml beside signoff/nep_monitor_adc.toml; this is what .ci/run calls |
 | `make layout` | Draws the core and its parts (capacitor array, bootstrapped switch, OTA, the bank's switches) from the kit's PCells into build/layout |
 | `make crossings` | Runs the block benches at the crossings of the supply, temperature and passive corners (benches/crossings.toml), outside CI |
+| `make frame-line` | Runs the six linearity charges as single-burst frames, each its own one-thread job, on the extracted core at tt, slow and fast and prints each corner's fit error, outside CI (FRAME_LINE_CONFIG=benches/sweep.toml runs the schematic) |
 | `make msb-sweep` | Sweeps single-burst frames across the MSB transition in quarter-LSB steps and prints the widths of codes 509 to 514, outside CI |
 | `make cputime` | Runs the channel bench at tt and slow, one thread each, and prints the CPU time per 1 us frame |
 | `make citime` | Runs .ci/run and prints its wall time |
@@ -120,7 +121,7 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 
 ## Simulation time
 
-The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. `make cputime` on 2026-12-23 (schematic core, one thread each, 8 cores) took 1402 s of CPU at tt and 1449 s at slow, 192 and 198 s a frame. With the first drawn core extracted in its place, the bench took 53 min of CPU at tt. Before the bootstrapped switches, `make cputime` gave 86 s a frame at tt and 94 s at slow with the circuits of commit a08b01f.
+The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. `make cputime` on 2026-12-23 (schematic core, one thread each, 8 cores) took 1402 s of CPU at tt and 1449 s at slow, 192 and 198 s a frame. With the drawn core extracted, the bench took 2102 s at tt, 2152 s at slow and 2064 s at fast in the signoff run named under Results, about 290 s a frame with the machine's eight cores shared. One frame from power-up alone took 7.7 min on one thread at tt.
 
 ## CI time
 
