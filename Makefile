@@ -55,7 +55,7 @@ msb-sweep: build/sequencer.vvp
 
 # two-point fit of the six linearity charges, each its own single-burst frame, outside CI
 # FRAME_LINE_CONFIG = benches/sweep.toml runs them on the schematic core
-FRAME_LINE_CONFIG ?= benches/extracted.toml
+FRAME_LINE_CONFIG ?= benches/frame_line.toml
 .PHONY: frame-line
 frame-line: build/sequencer.vvp layout
 	$(PYTHON) scripts/frame_line.py --config $(FRAME_LINE_CONFIG) $(FRAME_LINE_ARGS)

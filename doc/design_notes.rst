@@ -163,7 +163,7 @@ A 10 fC frame from power-up was run at tt on the shielded core and on the schema
 
 - The two N halves stood 383.4 and 397.2 mV from VREF2 after FORCE. The Metal4 shields and the Metal5 cover of the two gap lines outside the side columns of the ring (the dummy lines of t4 and t6) were tied to nothing, because no join of the ring's bottom plates crosses them there. Each coupled 43.5 fF to its plate and 20 fF to vss, so t4 and t6 carried about 29 fF less than the other plates. The plate bench had summed every coupling as if each net were held and still read 0.013 fF. It now counts a net that no device ties in series with that net's own capacitance to the rest, and it reads 29.6 fF of spread on that netlist. The two lines are now joined to the ring's bottoms at its end rows.
 - The P share left t1 and t3 4.8 mV apart at the end of its second tick, where the schematic settles within one, and the bottom equalize took three ticks. The drawn switches' gates rose only 0.60 V above VREF2 (0.56 V for the equalize switch, whose boost follows its bottom plate) against 0.87 V on the schematic. The bank's drivers drove en first and en_b one stage later, and with the drawn control lines (260 to 380 fF each) en_b lagged by 0.6 ns, so each gate's discharge path still conducted while the boost charge moved onto the gate. The driver and the discharge decode now drive en_b first, which raised the drawn boost to 0.70 V.
-- The rest of the shortfall is the drawn switch cell itself, which puts about 58 fF on its boosted node against the 26 fF that the schematic assumed. The extracted cell alone, with ideal edges, gave 0.68 V of boost with its 7.2 um capacitor and gives 0.87 V with a 10 um one (``signoff sim`` of a one-switch deck on the cell's layout key, tt). The full boost capacitor is now 10 um and the small one 7 um, and the schematic carries the drawn cell's wire loads, including 0.2 fF per um of width between its terminals, which the OTA's CAL switch turns into a gain error on INM. The switch bench then reads ron_max_kohm 1.08, 1.98 and 0.88 at tt, slow and fast (1.26, 2.94 and 0.90 before) and stress_max_v 1.045 V at fast (``signoff sim`` on the schematic, 2026-12-23).
+- The rest of the shortfall is the drawn switch cell itself, which puts about 58 fF on its boosted node against the 26 fF that the schematic assumed. The extracted cell alone, with ideal edges, gave 0.68 V of boost with its 7.2 um capacitor and gives 0.87 V with a 10 um one (``signoff sim`` of a one-switch deck on the cell's layout key, tt). The full boost capacitor is now 10 um and the small one 7 um, and the schematic carries the drawn cell's wire loads, including 0.2 fF per um of width between its terminals, which the OTA's CAL switch turns into a gain error on INM. The first set of those loads took only the gate's coupling to terminal b and left out en_b's, which put 0.39 mV of residual offset on INM in the gain bench, and a fixed 0.8 fF between the terminals of the 2 um CAL switch read as 70.9 dB of gain at fast. With every coupling of the drawn cell and the terminal coupling scaled to the switch's width, the gain bench reads 85.9, 91.2 and 81.3 dB, and a residual offset of 0.015, 0.039 and 0.048 mV against 0.005, 0.023 and 0.039 mV before the drawn loads (``signoff sim`` of ota_gain, 2026-12-23), close to the 0.05 mV row at fast. The switch bench then reads ron_max_kohm 1.08, 1.98 and 0.88 at tt, slow and fast (1.26, 2.94 and 0.90 before) and stress_max_v 1.045 V at fast (``signoff sim`` on the schematic, 2026-12-23).
 
 With these changes, single frames from power-up on the extracted core read as below (``signoff sim`` of benches/channel_frame.sp with the core's layout key, one run per frame, 2026-12-23; ``make frame-line`` runs the same frames).
 

@@ -36,7 +36,7 @@ def corner_line(frames):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Two-point fit error of single-burst frames on transistors")
-    parser.add_argument("--config", default="benches/extracted.toml")
+    parser.add_argument("--config", default="benches/frame_line.toml")
     parser.add_argument("--bench", default="channel_frame")
     parser.add_argument("--corners", default="tt,slow,fast")
     parser.add_argument("--charges", default=",".join(f"{q:g}" for q in CHARGES), help="burst charges in fC")

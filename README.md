@@ -125,7 +125,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-The CI run named under Results took 32.7 min of wall time on 8 cores, of which `make test` took 1952 s, with a channel bench and a single-frame sweep of other work sharing the machine for its first ten minutes. The goal is 30 min. The channel bench at the three corners side by side takes most of it, with the four-frame overload deck in three mismatch samples and the bit-charge bench beside it. signoff/core.toml runs beside the channel's configuration and took 8 min there (DRC, LVS and extraction of four cells, core_loop at three corners, the plate bench and its layout fault); signoff/core_parts.toml takes under 20 s before them. The previous CI run, of commit 7e999be, took 31 min (`make test` 1853 s).
+The CI run of commit a8a6736 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23) took 51.5 min of wall time on 8 cores, of which `make test` took 3083 s. It ended with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. Every row read the same figure as in the run named under Results. The goal is 30 min, and this run misses it (item ci_time in signoff/pending). The seven-frame channel bench on the extracted core takes about 35 to 50 min at each corner, and the three corners run side by side with the overload deck in three mismatch samples, the bit-charge bench and signoff/core.toml. Running each frame as its own one-thread job would bring the channel bench's wall time down to one frame's. The CI run of commit 49d957e, with the schematic core, took 32.7 min.
 
 ## Documents
 
