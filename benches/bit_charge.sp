@@ -47,14 +47,15 @@ cdec dec 0 5f
 .model todrive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p
 aadc [clk_a rstn_a start_a test_a dec] [clk_d rstn_d start_d test_d dec_d] tobits
 aseq [clk_d rstn_d start_d test_d dec_d]
-+ [cal_d rst_d intg_d dump_d samp_d chg_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d
++ [cal_d rst_d intg_d dump_d samp_d chg_d bottom_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d
 + valid_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] seq
-adac [cal_d chg_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d]
-+ [cal_o chg_o eq_o park_o shp_o shn_o jp_o jn_o dp_o dn_o alt_o cmp] todrive
+adac [cal_d chg_d bottom_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d]
++ [cal_o chg_o bottom_o eq_o park_o shp_o shn_o jp_o jn_o dp_o dn_o alt_o cmp] todrive
 
 * logic outputs through 1 kohm
 rcal cal_o cal 1k
 rchg chg_o chg 1k
+rbottom bottom_o bottom 1k
 req eq_o eq 1k
 rpark park_o park 1k
 rshp shp_o shp 1k
@@ -68,7 +69,7 @@ ralt alt_o alt 1k
 * integrator and bank
 xbias vdd 0 vbn vbp vcn vcp bias
 xota vdd 0 vref2 sum out cal vbn vbp vcn vcp ota
-xbank vdd 0 sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt capbank
+xbank vdd 0 sum vref2 vrefp vrefn chg bottom eq park shp shn jp jn dp dn alt capbank
 xcf out sum cap_cmim w=25.76u l=25.76u
 xcl out 0 cap_cmim w=25.76u l=25.76u
 xwsum sum 0 cparasitic c=50f

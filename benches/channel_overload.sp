@@ -58,10 +58,10 @@ ctest test_a 0 50f
 .model todrive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p
 aadc [clk_a rstn_a start_a test_a dec] [clk_d rstn_d start_d test_d dec_d] tobits
 aseq [clk_d rstn_d start_d test_d dec_d]
-+ [cal_d rst_d intg_d dump_d samp_d chg_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d
++ [cal_d rst_d intg_d dump_d samp_d chg_d bottom_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d
 + valid_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] seq
-adac [cal_d rst_d intg_d dump_d samp_d chg_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d]
-+ [cal_o rst_o intg_o dump_o samp_o chg_o eq_o park_o shp_o shn_o jp_o jn_o dp_o dn_o alt_o cmp_o inj_o atg_o ped_o] todrive
+adac [cal_d rst_d intg_d dump_d samp_d chg_d bottom_d eq_d park_d shp_d shn_d jp_d jn_d dp_d dn_d alt_d cmp_d inj_d atg_d ped_d]
++ [cal_o rst_o intg_o dump_o samp_o chg_o bottom_o eq_o park_o shp_o shn_o jp_o jn_o dp_o dn_o alt_o cmp_o inj_o atg_o ped_o] todrive
 adacc [valid_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] todrive
 
 * logic outputs drive the channel through 1 kohm, about a small standard cell
@@ -71,6 +71,7 @@ rintg intg_o intg 1k
 rdump dump_o dump 1k
 rsamp samp_o samp 1k
 rchg chg_o chg 1k
+rbottom bottom_o bottom 1k
 req eq_o eq 1k
 rpark park_o park 1k
 rshp shp_o shp 1k
@@ -87,7 +88,7 @@ rped ped_o ped 1k
 cdec dec 0 5f
 
 xch vdd 0 pd vref2 vrefp vrefn tpin atest
-+ cal rst intg dump samp chg eq park shp shn jp jn dp dn alt cmp inj atg ped dec channel
++ cal rst intg dump samp chg bottom eq park shp shn jp jn dp dn alt cmp inj atg ped dec channel
 
 * frame timing and burst charges for the control block
 btfr tfr_v 0 v={tfr*1e9}

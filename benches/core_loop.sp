@@ -27,9 +27,9 @@ vatg atg 0 {atg_on*vdd}
 
 * One core with the channel around it, open between out and outf
 * The other phase pins are tied as the sequencer holds them from INT to the last bit: cal,
-* rst, chg, shares, joins, dp and alt low, eq high.
+* rst, chg, bottom, shares, joins, dp and alt low, eq high.
 xbias vdd 0 vbn vbp vcn vcp bias
-xcore vdd 0 vref2 vrefp vrefn vbn vbp vcn vcp sum out outf 0 0 0 vdd park 0 0 0 0 0 dn 0 core
+xcore vdd 0 vref2 vrefp vrefn vbn vbp vcn vcp sum out outf 0 0 0 0 vdd park 0 0 0 0 0 dn 0 core
 
 
 * comparator preamplifier and injector

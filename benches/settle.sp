@@ -10,11 +10,12 @@ vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
 
 * bank controls, 5 ns ticks and 50 ps edges through 100 ohm
-* Tops charge on SUM to 20 ns and the bottoms equalize from 25 ns. A P top then discharges
+* Tops charge on SUM to 15 ns, their bottoms let go at 20 ns and equalize from 25 ns. A P top then discharges
 * for 3 ticks from 35 ns and joins its partner for 1 tick from 55 ns, after the gap tick of
 * the bit cycle; the N side does the same from 70 ns and 90 ns. alt stays low, so the first
 * unit of each reservoir discharges.
-vchg chg_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vchg chg_s 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+vbottom bottom_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vpark park_s 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
 veq eq_s 0 pwl(0 0 25n 0 25.05n {vdd})
 vdp dp_s 0 pwl(0 0 35n 0 35.05n {vdd} 50n {vdd} 50.05n 0)
@@ -22,6 +23,7 @@ vjp jp_s 0 pwl(0 0 55n 0 55.05n {vdd} 60n {vdd} 60.05n 0)
 vdn dn_s 0 pwl(0 0 70n 0 70.05n {vdd} 85n {vdd} 85.05n 0)
 vjn jn_s 0 pwl(0 0 90n 0 90.05n {vdd} 95n {vdd} 95.05n 0)
 rchg chg_s chg 100
+rbottom bottom_s bottom 100
 rpark park_s park 100
 req eq_s eq 100
 rdp dp_s dp 100
@@ -35,7 +37,7 @@ vlow low 0 0
 * discharges from 0.1 V and then joins its partner across 0.5 V, as in FORCE. In bank 2 the
 * tops sit 0.25 V above and below VREF2 (bit 2 after FORCE), and in bank 3 0.125 V (0.475 V
 * for N, as in bit 3).
-.subckt settle_bank vdd chg eq park dp dn jp jn low vrefn_v=0.1 vrefp_v=1.1
+.subckt settle_bank vdd chg bottom eq park dp dn jp jn low vrefn_v=0.1 vrefp_v=1.1
 vr2 vref2_s 0 0.6
 rr2 vref2_s vref2 50
 vrn vrefn_s 0 {vrefn_v}
@@ -45,12 +47,12 @@ rrp vrefp_s vrefp 50
 vsum sum_s 0 0.6
 rsum sum_s sum 50
 xwsum sum 0 cparasitic c=50f
-xbank vdd 0 sum vref2 vrefp vrefn chg eq park low low jp jn dp dn low capbank
+xbank vdd 0 sum vref2 vrefp vrefn chg bottom eq park low low jp jn dp dn low capbank
 .ends settle_bank
 
-xb1 vdd chg eq park dp dn jp jn low settle_bank vrefn_v=0.1 vrefp_v=1.1
-xb2 vdd chg eq park dp dn jp jn low settle_bank vrefn_v=0.35 vrefp_v=0.85
-xb3 vdd chg eq park dp dn jp jn low settle_bank vrefn_v=0.475 vrefp_v=0.725
+xb1 vdd chg bottom eq park dp dn jp jn low settle_bank vrefn_v=0.1 vrefp_v=1.1
+xb2 vdd chg bottom eq park dp dn jp jn low settle_bank vrefn_v=0.35 vrefp_v=0.85
+xb3 vdd chg bottom eq park dp dn jp jn low settle_bank vrefn_v=0.475 vrefp_v=0.725
 
 * V0 sample
 * CAL runs for ticks 0-7 with the hold tracking OUT, then OUT steps by about 8 mV at REL
@@ -66,7 +68,7 @@ rrel rel_s rel 100
 vrelb relb_s 0 pwl(0 {vdd} 80n {vdd} 80.05n 0)
 rrelb relb_s relb 100
 
-.subckt settle_hold vdd chg eq park cal samp rel out v0
+.subckt settle_hold vdd chg bottom eq park cal samp rel out v0
 vr2 vref2_s 0 0.6
 rr2 vref2_s vref2 50
 vrn vrefn_s 0 0.1
@@ -79,7 +81,7 @@ rtp tpin_s tpin 50
 * integrator as in the channel, the bank charged during CAL and the injector idle
 xbias vdd 0 vbn vbp vcn vcp bias
 xota vdd 0 vref2 sum out cal vbn vbp vcn vcp ota
-xbank vdd 0 sum vref2 vrefp vrefn chg eq park 0 0 0 0 0 0 0 capbank
+xbank vdd 0 sum vref2 vrefp vrefn chg bottom eq park 0 0 0 0 0 0 0 capbank
 xinj vdd 0 sum tpin vrefn 0 injector
 xcf out sum cap_cmim w=25.76u l=25.76u
 xcl out 0 cap_cmim w=25.76u l=25.76u
@@ -105,8 +107,8 @@ xwhr hold_r 0 cparasitic c=5f
 .ends settle_hold
 
 * The inverter turns a rising control into a falling plate, which lifts OUT.
-xrise vdd chg eq park cal samp rel outr v0r settle_hold
-xfall vdd chg eq park cal samp relb outf v0f settle_hold
+xrise vdd chg bottom eq park cal samp rel outr v0r settle_hold
+xfall vdd chg bottom eq park cal samp relb outf v0f settle_hold
 
 .control
 set num_threads=1

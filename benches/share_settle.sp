@@ -17,18 +17,20 @@ rsum sum_s sum 50
 xwsum sum vss cparasitic c=50f
 
 * controls, 5 ns ticks and 50 ps edges through 100 ohm
-vchg chg_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vchg chg_s 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+vbottom bottom_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vpark park_s 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
 veq eq_s 0 pwl(0 0 25n 0 25.05n {vdd})
 vshp shp_s 0 pwl(0 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0)
 rchg chg_s chg 100
+rbottom bottom_s bottom 100
 rpark park_s park 100
 req eq_s eq 100
 rshp shp_s shp 100
 vlow low 0 0
 
 * bank
-xbank vdd vss sum vref2 vrefp vrefn chg eq park shp low low low low low low capbank
+xbank vdd vss sum vref2 vrefp vrefn chg bottom eq park shp low low low low low low capbank
 
 .save v(xbank.t1) v(xbank.t2) v(xbank.t3) v(xbank.t4)
 .tran 10p 40.5n

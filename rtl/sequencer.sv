@@ -12,6 +12,7 @@ module sequencer (
   output logic       dump,
   output logic       samp,
   output logic       chg,
+  output logic       bottom,
   output logic       eq,
   output logic       park,
   output logic       shp,
@@ -200,6 +201,8 @@ module sequencer (
     end
 
   // Register the switch phases
+  // The tops leave SUM one tick before their bottoms are let go, so that a bottom's own
+  // injection never reaches a top that still conducts. Equalize follows after a gap tick.
   // The hold capacitor tracks OUT in idle and CAL, so that every V0 sample starts from the
   // same level. Left floating from power-up, it held the first frame's V0 some 24 mV off.
   // The bootstrapped CAL, park and sample switches are held on in idle, where their boost
@@ -217,6 +220,7 @@ module sequencer (
     if (!reset_n) begin
       cal   <= 1'b1;
       chg   <= 1'b1;
+      bottom <= 1'b1;
       park  <= 1'b1;
       dump  <= 1'b1;
       rst   <= 1'b0;
@@ -238,12 +242,13 @@ module sequencer (
     end else begin
       cal   <= !refresh && (idle || t <= 8'd7);
       chg   <= idle || t <= 8'd14;
+      bottom <= idle || t <= 8'd15;
       park  <= !refresh && (idle || t <= 8'd15 || (t >= 8'd26 && t <= 8'd30) || transfer);
       dump  <= idle || test_next || t < 8'd31 || t > 8'd112;
       rst   <= !idle && t >= 8'd9 && t <= 8'd15;
       intg  <= !idle && !test_next && t >= 8'd32 && t <= 8'd111;
       samp  <= !refresh && (idle || t <= 8'd7 || (t >= 8'd17 && t <= 8'd22));
-      eq    <= !idle && t >= 8'd16 && t <= 8'd198;
+      eq    <= !idle && t >= 8'd17 && t <= 8'd198;
       shp   <= !idle && (t == 8'd23 || t == 8'd24 || (share && choice));
       shn   <= share && !choice;
       dn    <= !idle && ((t >= 8'd26 && t <= 8'd29) || (discharge && choice));

@@ -779,7 +779,7 @@ CONTROL_RIGHT = -72.0
 # Extra plate track, in um, that evens out each plate's capacitance to all other nets, its own
 # bottom net included: T's wiring to vref2 loads it in a share just as P's wiring to vss does.
 # The lengths were fitted to Magic's extraction of the whole core; refit them after any change.
-PLATE_TRIM = {"t1": 28.1, "t2": 20.1, "t3": 5.0, "t4": 8.4, "t5": 21.2, "t6": 19.1}
+PLATE_TRIM = {"t1": 32.0, "t2": 42.8, "t3": 26.3, "t4": 30.5, "t5": 52.1, "t6": 20.0}
 
 
 def place(drawing, child, transform):
@@ -1276,7 +1276,7 @@ def draw_core(drawing):
         drawing.rect(METAL4, column - TRACK / 2, end - TRACK / 2, reset_x + x1 + 0.5, end + TRACK / 2)
 
     # Label every port in the top cell
-    for port in ("vdd", "vss", "vref2", "vrefp", "vrefn", "chg", "eq", "park", "shp", "shn", "jp", "jn", "dp", "dn", "alt"):
+    for port in ("vdd", "vss", "vref2", "vrefp", "vrefn", "chg", "bottom", "eq", "park", "shp", "shn", "jp", "jn", "dp", "dn", "alt"):
         copy_pin(drawing, bank.pins, port, 0.0, 0.0)
     for port in ("vbn", "vbp", "vcn", "vcp", "cal"):
         copy_pin(drawing, ota.pins, port, ota_x, ota_y)

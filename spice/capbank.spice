@@ -1,6 +1,6 @@
 * nep-monitor-adc capacitor bank
 
-.subckt capbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt
+.subckt capbank vdd vss sum vref2 vrefp vrefn chg bottom eq park shp shn jp jn dp dn alt
 
 * unit capacitors, top plate first
 * Cu 0.60 pF: 20 x 20 um at 1.5 fF/um2
@@ -13,6 +13,7 @@ xc6 t6 b6 cap_cmim w=20u l=20u
 
 * control drivers
 xdchg chg chg_b chg_d vdd vss capbank_driver
+xdbot bottom bottom_b bottom_d vdd vss capbank_driver
 xdeq eq eq_b eq_d vdd vss capbank_driver
 xdpark park park_b park_d vdd vss capbank_driver
 xdshp shp shp_b shp_d vdd vss capbank_driver
@@ -72,10 +73,11 @@ xdh5 t5 vref2 vss vdd vdd vss capbank_hold
 xdh6 t6 vref2 vss vdd vdd vss capbank_hold
 
 * bottom plate switches
-xbn1 b1 vrefn chg_d chg_b vdd vss capbank_bottom
-xbn2 b2 vrefn chg_d chg_b vdd vss capbank_bottom
-xbp5 b5 vrefp chg_d chg_b vdd vss capbank_bottom
-xbp6 b6 vrefp chg_d chg_b vdd vss capbank_bottom
+* They let go a tick after the tops, so that their injection moves only plates that float.
+xbn1 b1 vrefn bottom_d bottom_b vdd vss capbank_bottom
+xbn2 b2 vrefn bottom_d bottom_b vdd vss capbank_bottom
+xbp5 b5 vrefp bottom_d bottom_b vdd vss capbank_bottom
+xbp6 b6 vrefp bottom_d bottom_b vdd vss capbank_bottom
 * Equalize sits in series with every share at VREF2. P bottoms rise from VREFN, so their
 * boost follows the bottom plate; N bottoms fall from VREFP onto VREF2.
 xbe1 b1 vref2 b1 eq_d eq_b vdd vss bootswitch
@@ -100,8 +102,10 @@ xwb1 b1 vss cparasitic c=98f
 xwb2 b2 vss cparasitic c=97f
 xwb5 b5 vss cparasitic c=87f
 xwb6 b6 vss cparasitic c=88f
-xwchg chg_d vss cparasitic c=326f
-xwchgb chg_b vss cparasitic c=382f
+xwchg chg_d vss cparasitic c=265f
+xwchgb chg_b vss cparasitic c=310f
+xwbot bottom_d vss cparasitic c=338f
+xwbotb bottom_b vss cparasitic c=358f
 xweq eq_d vss cparasitic c=345f
 xweqb eq_b vss cparasitic c=362f
 xwpark park_d vss cparasitic c=283f
@@ -128,14 +132,17 @@ xwdn6b dn6_b vss cparasitic c=116f
 .subckt capbank_switch a b en en_b vdd vss
 * 10 um each, 5 odd fingers so both terminals match: 0.71 kohm worst at tt, 0.1 to 1.1 V
 xn a en b vss sg13_lv_nmos w=10u l=0.13u ng=5
-xp a en_b b vdd sg13_lv_pmos w=10u l=0.13u ng=5
+xp a en_b b vdd sg13_lv_pmos w=10u l=0.13u ng=8
 .ends capbank_switch
 
 * bottom-plate transmission gate
 .subckt capbank_bottom a b en en_b vdd vss
-* 4 um each: a reference side only, settles within the 7-tick charge
+* A P bottom sits on VREFN through the NMOS and an N bottom on VREFP through the PMOS. The
+* PMOS is 2.5 times wider, so that both bottoms have the same impedance while the top switches
+* open. With 4 um each, N tops kept 0.3 mV (tt) to 0.5 mV (fast) more of the top switch's
+* charge than P tops.
 xn a en b vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xp a en_b b vdd sg13_lv_pmos w=10u l=0.13u ng=8
 .ends capbank_bottom
 
 * hold gate beside a bootstrapped switch

@@ -1,13 +1,13 @@
 * nep-monitor-adc channel
 
 .subckt channel vdd vss pd vref2 vrefp vrefn tpin atest
-+ cal rst intg dump samp chg eq park shp shn jp jn dp dn alt cmp inj atg ped dec
++ cal rst intg dump samp chg bottom eq park shp shn jp jn dp dn alt cmp inj atg ped dec
 
 * blocks
 * The core's OTA output and the plate of Cf and CL are joined here as out.
 xbias vdd vss vbn vbp vcn vcp bias
 xcore vdd vss vref2 vrefp vrefn vbn vbp vcn vcp sum out out
-+ cal rst chg eq park shp shn jp jn dp dn alt core
++ cal rst chg bottom eq park shp shn jp jn dp dn alt core
 xcomp vdd vss out v0 cmp dec vbn comparator
 xinj vdd vss sum tpin vrefn inj injector
 

@@ -1,11 +1,11 @@
 * nep-monitor-adc core
 
 .subckt core vdd vss vref2 vrefp vrefn vbn vbp vcn vcp sum out outf
-+ cal rst chg eq park shp shn jp jn dp dn alt
++ cal rst chg bottom eq park shp shn jp jn dp dn alt
 
 * OTA and capacitor bank
 xota vdd vss vref2 sum out cal vbn vbp vcn vcp ota
-xbank vdd vss sum vref2 vrefp vrefn chg eq park shp shn jp jn dp dn alt capbank
+xbank vdd vss sum vref2 vrefp vrefn chg bottom eq park shp shn jp jn dp dn alt capbank
 
 * integrator capacitors, driven plates on outf
 * Cf 1.00 pF: 25.76 um square, area plus perimeter terms

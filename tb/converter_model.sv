@@ -8,6 +8,7 @@ module converter_model (
   input  logic intg,
   input  logic samp,
   input  logic chg,
+  input  logic bottom,
   input  logic eq,
   input  logic park,
   input  logic shp,
@@ -112,7 +113,7 @@ module converter_model (
     for (int i = 1; i <= 6; i++) bottom_driven[i] = 1'b1;
     for (int i = 1; i <= 6; i++) begin
       if (i == 3 || i == 4) v_bottom[i] = VREF2;
-      else if (chg)         v_bottom[i] = (i <= 2) ? VREFN : VREFP;
+      else if (bottom)      v_bottom[i] = (i <= 2) ? VREFN : VREFP;
       else if (eq)          v_bottom[i] = VREF2;
       else                  bottom_driven[i] = 1'b0;
     end

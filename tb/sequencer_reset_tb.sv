@@ -8,7 +8,7 @@ module sequencer_reset_tb;
   logic start = 1'bx;
   logic test_en = 1'bx;
   logic dec = 1'bx;
-  logic cal, rst, intg, dump, samp, chg, eq, park, shp, shn, jp, jn, dp, dn, alt;
+  logic cal, rst, intg, dump, samp, chg, bottom, eq, park, shp, shn, jp, jn, dp, dn, alt;
   logic cmp, inj, atg, ped, valid;
   logic [9:0] code;
 
@@ -16,7 +16,7 @@ module sequencer_reset_tb;
 
   sequencer dut (
     .clk, .rst_n, .start, .test_en, .dec,
-    .cal, .rst, .intg, .dump, .samp, .chg, .eq, .park, .shp, .shn, .jp, .jn,
+    .cal, .rst, .intg, .dump, .samp, .chg, .bottom, .eq, .park, .shp, .shn, .jp, .jn,
     .dp, .dn, .alt, .cmp, .inj, .atg, .ped, .code, .valid
   );
 
@@ -27,11 +27,11 @@ module sequencer_reset_tb;
 
   // Count unknown output bits
   task automatic sample_outputs();
-    logic [29:0] outputs;
-    outputs = {cal, rst, intg, dump, samp, chg, eq, park, shp, shn, jp, jn, dp, dn, alt,
+    logic [30:0] outputs;
+    outputs = {cal, rst, intg, dump, samp, chg, bottom, eq, park, shp, shn, jp, jn, dp, dn, alt,
                cmp, inj, atg, ped, valid, code};
     samples++;
-    for (int i = 0; i < 30; i++)
+    for (int i = 0; i < 31; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
   endtask
 

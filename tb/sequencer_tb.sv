@@ -15,7 +15,7 @@ module sequencer_tb;
   logic start = 1'b0;
   logic test_en = 1'b0;
   logic dec;
-  logic cal, rst, intg, dump, samp, chg, eq, park, shp, shn, jp, jn, dp, dn, alt;
+  logic cal, rst, intg, dump, samp, chg, bottom, eq, park, shp, shn, jp, jn, dp, dn, alt;
   logic cmp, inj, atg, ped, valid;
   logic [9:0] code;
 
@@ -23,12 +23,12 @@ module sequencer_tb;
 
   sequencer dut (
     .clk, .rst_n, .start, .test_en, .dec,
-    .cal, .rst, .intg, .dump, .samp, .chg, .eq, .park, .shp, .shn, .jp, .jn,
+    .cal, .rst, .intg, .dump, .samp, .chg, .bottom, .eq, .park, .shp, .shn, .jp, .jn,
     .dp, .dn, .alt, .cmp, .inj, .atg, .ped, .code, .valid
   );
 
   converter_model model (
-    .clk, .cal, .rst, .intg, .samp, .chg, .eq, .park, .shp, .shn, .jp, .jn,
+    .clk, .cal, .rst, .intg, .samp, .chg, .bottom, .eq, .park, .shp, .shn, .jp, .jn,
     .dp, .dn, .alt, .cmp, .inj, .ped, .dec
   );
 
@@ -92,16 +92,17 @@ module sequencer_tb;
   end
 
   // Check every tick after the model has settled
-  logic [18:0] now, previous;
+  logic [19:0] now, previous;
   int tick;
   int discharges_p, discharges_n;
 
   localparam int CAL = 0, RST = 1, INTG = 2, DUMP = 3, SAMP = 4, CHG = 5, EQ = 6, PARK = 7,
                  SHP = 8, SHN = 9, JP = 10, JN = 11, DP = 12, DN = 13, ALT = 14, CMP = 15,
-                 INJ = 16, ATG = 17, PED = 18;
-  string names [0:18] = '{"cal", "rst", "intg", "dump", "samp", "chg", "eq", "park", "shp",
-                          "shn", "jp", "jn", "dp", "dn", "alt", "cmp", "inj", "atg", "ped"};
-  int conflicts [0:14][0:1] = '{'{CAL, RST}, '{CHG, EQ}, '{INTG, DUMP}, '{SHP, SHN},
+                 INJ = 16, ATG = 17, PED = 18, BOTTOM = 19;
+  string names [0:19] = '{"cal", "rst", "intg", "dump", "samp", "chg", "eq", "park", "shp",
+                          "shn", "jp", "jn", "dp", "dn", "alt", "cmp", "inj", "atg", "ped",
+                          "bottom"};
+  int conflicts [0:15][0:1] = '{'{CAL, RST}, '{CHG, EQ}, '{BOTTOM, EQ}, '{INTG, DUMP}, '{SHP, SHN},
                                 '{PARK, SHP}, '{PARK, SHN}, '{SHP, JP}, '{SHN, JN},
                                 '{SHP, DP}, '{SHN, DN}, '{DP, JP}, '{DN, JN},
                                 '{SAMP, PARK}, '{CMP, PARK}, '{ATG, INTG}};
@@ -121,16 +122,16 @@ module sequencer_tb;
                      mode_name(frame_test)));
   endtask
 
-  logic [18:0] history [0:9];
+  logic [19:0] history [0:9];
 
   initial begin
-    previous = 19'd0;
-    for (int k = 0; k <= 9; k++) history[k] = 19'd0;
+    previous = 20'd0;
+    for (int k = 0; k <= 9; k++) history[k] = 20'd0;
   end
 
   always @(posedge clk) begin
     #2;
-    now = {ped, atg, inj, cmp, alt, dn, dp, jn, jp, shn, shp, park, eq, chg, samp, dump, intg, rst, cal};
+    now = {bottom, ped, atg, inj, cmp, alt, dn, dp, jn, jp, shn, shp, park, eq, chg, samp, dump, intg, rst, cal};
 
     if (rst_n) begin
       // Start a frame at the rise of rst
@@ -167,7 +168,7 @@ module sequencer_tb;
       tick = cycle - observed_begin;
 
       // Check conflicting pairs
-      for (int k = 0; k <= 14; k++) begin
+      for (int k = 0; k <= 15; k++) begin
         int a, b;
         a = conflicts[k][0];
         b = conflicts[k][1];
@@ -179,6 +180,12 @@ module sequencer_tb;
         else if ((previous[a] && now[b]) || (previous[b] && now[a]))
           fail($sformatf("no idle tick between %s and %s at tick %0d", names[a], names[b], tick));
       end
+
+      // Check that the tops leave SUM before their bottoms are let go
+      if (previous[CHG] && !now[CHG] && !now[BOTTOM])
+        fail($sformatf("bottom fell with chg at tick %0d", tick));
+      if (previous[BOTTOM] && !now[BOTTOM] && previous[CHG])
+        fail($sformatf("bottom fell in the tick after chg at tick %0d, not a tick later", tick));
 
       // Check alt around discharges
       if (now[ALT] != previous[ALT] && (now[DP] || now[DN] || previous[DP] || previous[DN]))
@@ -212,7 +219,8 @@ module sequencer_tb;
 
       // Check the idle pattern
       if (tick >= 200 && now[CAL]) begin
-        if (now !== ((19'd1 << CAL) | (19'd1 << CHG) | (19'd1 << PARK) | (19'd1 << DUMP) | (19'd1 << SAMP))
+        if (now !== ((20'd1 << CAL) | (20'd1 << CHG) | (20'd1 << BOTTOM) | (20'd1 << PARK) | (20'd1 << DUMP)
+                    | (20'd1 << SAMP))
             || valid)
           fail($sformatf("idle pattern is %b", now));
       end
