@@ -207,6 +207,85 @@ The schematic now carries the drawn bank's wire loads too (169 fF on each top pl
 
 The channel's configuration now gives the core its layout key, so the channel, overload, settle, transfer and kickback benches simulate the extracted core. In the ``signoff run`` of signoff/nep_monitor_adc.toml that followed (2026-12-23) the seven-frame channel bench read 862, 55, 539, 219, 701, 379 and 461 at tt (fit error 2.6 LSB, test error 2.4 LSB), 765, 51, 473, 191, 619, 335 and 447 at slow (6.4 and 2.1 LSB) and 951, 61, 599, 239, 771, 423 and 463 at fast (6.0 and 2.9 LSB), so function_tt is missed at 2.6 LSB where the schematic with its old estimates had read 0.6. The settling rows at slow and the V0 sample at slow (0.053 mV) are worse on the extracted core, and the channel deck takes about 35 min at each corner instead of 27.
 
+Release of the reservoirs
+-------------------------
+
+A 10 fC frame from power-up was run on the extracted core at tt and at slow, saving the six plates, the four driven bottoms, SUM, OUT, V0, VREF2 and the phases, and read at the end of every tick (``signoff sim`` of a working copy of benches/channel_frame.sp with ``write``, on the circuits of commit e164e30, 2026-12-23). It read code 55 at tt and 51 at slow. The table gives each plate's distance from VREF2 in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tick, corner
+     - t1
+     - t2
+     - t3
+     - t4
+     - t5
+     - t6
+   * - 15 (tops released), tt
+     - -15.20
+     - -15.07
+     - -0.91
+     - -0.91
+     - -21.02
+     - -20.95
+   * - 16 (bottoms equalized), tt
+     - 379.30
+     - 379.37
+     - -0.51
+     - -0.49
+     - -385.54
+     - -385.28
+   * - 32 (after FORCE), tt
+     - 189.19
+     - 189.08
+     - -0.93
+     - -0.25
+     - -193.45
+     - -194.15
+   * - 16 (bottoms equalized), slow
+     - 387.95
+     - 387.98
+     - -1.67
+     - -1.65
+     - -393.21
+     - -392.92
+   * - 32 (after FORCE), slow
+     - 192.95
+     - 192.81
+     - -8.64
+     - -7.99
+     - -195.96
+     - -199.07
+
+One chg edge opened the top switches and the bottom switches together. The bottoms fell by about 20 mV below VREFN and VREFP as their own gates let go, and the tops followed them while their own switches still conducted, so that charge came from SUM. With the top plate's wiring taken as a quarter of its capacitance, N kept about 3.9 fC less than its share and P about 0.2 fC more. After the equalize P stood 6.2 mV (1.6%) closer to VREF2 than N at tt, and 5.2 mV at slow.
+
+The sequencer now opens the top switches at tick 15, as before, and the bottom switches a tick later on their own line (bottom, with its own driver in the bank), and closes the equalize from tick 17 after a gap tick. A top then leaves SUM with its bottom held, and nothing that happens after that changes its charge. The sequencer bench fails if bottom falls with chg or in the tick after it. In the same frame (attempt 1) the tops kept -0.94 mV (P) and -2.16 mV (N) at tt, and after the equalize P and N stood 377.8 and -381.1 mV from VREF2.
+
+The 1.2 mV left between P and N came from the bottom gates. A P bottom sits at VREFN through the NMOS of its 4 um gate and an N bottom at VREFP through the PMOS, which has about 2.5 times the resistance, so the charge that the top switch releases split differently between the top and the bottom. A bench of the schematic bank releasing its tops onto a held SUM read -1.40 mV on P and -1.70 mV on N at tt, and with both bottoms at the same reference the two matched within 0.02 mV. With a 10 um PMOS in each bottom gate it reads -1.41 and -1.45 mV at tt, -0.518 and -0.520 mV at slow and -2.72 and -2.73 mV at fast. In the probed frame on the extracted core (attempt 2) the tops kept -1.23 and -1.24 mV (P) and -1.40 and -1.42 mV (N) at tt, and after the equalize P and N stood 376.0 and -378.5 mV from VREF2. Their sum, -2.5 mV, is twice the common offset of the tops, which every plate carries alike and which the search does not see. The wider bottom gates moved the bank's drawing, and the plate trims were refitted (spread 0.037 fF).
+
+The frame shows what is left for the reservoirs. The N join in FORCE leaves t5 and t6 0.7 mV apart at tt (0.54 fC) and 3.3 mV apart at slow. At tt this is the drawn switch cell, whose gate couples 1.00 fF to terminal b and 0.09 fF to terminal a, so each join and share puts about 1.3 fC more on one of its plates when it opens (extracted couplings of xj56, xs13, xs24, xs53 and xs64). At slow the N join does not settle in its one tick. The bench settle at slow leaves 2.2e-2 of a bit-3 join near VREF2 with the small boost and 2.9e-3 of a bit-2 join with the full boost, because the boost on VREF2 leaves about 0.6 V of gate drive there.
+
+The seven-frame channel bench on the extracted core read as below (``signoff sim signoff/nep_monitor_adc.toml channel --corner C``, 2026-12-23). Attempt 1 ran on a working tree that had the bottom line but the old bottom gates, attempt 2 on the circuits of commit 379b545.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuits
+     - tt codes (490, 10, 298, 106, 394, 202 fC)
+     - Fit error tt, slow, fast (LSB)
+   * - e164e30 (CI run of that commit)
+     - 862, 55, 539, 219, 701, 379
+     - 2.6, 6.4, 6.0
+   * - Attempt 1: bottoms a tick after the tops
+     - 862, 51, 535, 215, 701, 377
+     - 2.6, 6.2, 4.8
+   * - Attempt 2: and 10 um PMOS in the bottom gates
+     - 862, 51, 535, 215, 699, 375
+     - 2.6, 6.8, 6.4
+
+Attempt 2 is kept, because the probed frame shows every plate leaving the release with the same offset, which is what the search needs. The channel's figure does not judge a change of this size. Its endpoints at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb, as the 10 fC frame did with reltol (Drawn core in the channel), and each moves the line by that much. The largest errors left in the probed frames are the switch cells' uneven charge at each share and join and the joins that do not settle at slow, and at fast the bench bit_charge shows leakage into SUM (Net charge per bit cycle). Which of them sets each corner's figure has not been measured. In the same runs the test-mode frame read 455, 443 and 463 at tt, slow and fast, 1.6, 0.4 and 6.2 LSB from the line, because the line's endpoints moved while the test code did not.
+
 V0 sample
 ---------
 
@@ -232,7 +311,7 @@ On the schematic before the drawn core's changes (commit 21f96ff, ``signoff sim`
 MSB transition sweep
 --------------------
 
-``make msb-sweep`` ran on the circuits as they stand, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing, 512 is 7.25 LSB wide (318.32 to 322.97 fC) and 513 is 1.00 LSB wide. So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC.
+``make msb-sweep`` ran on the schematic before the drawn core was in the channel, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing, 512 is 7.25 LSB wide (318.32 to 322.97 fC) and 513 is 1.00 LSB wide. So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC. The sweep has not been run again on the extracted core or after the release change (Release of the reservoirs), because each corner takes about 40 one-thread frames.
 
 Crossings
 ---------

@@ -112,8 +112,8 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 | Ticks | Phase |
 |---|---|
 | 0-7 | CAL: offset stored on Cos, hold tracks OUT |
-| 8-16 | RST and release: reservoirs charged through SUM, then released |
-| 17-22 | CDS: the hold capacitor samples OUT (V0) |
+| 8-16 | RST and release: reservoirs charged through SUM, tops released at tick 15 and bottoms at tick 16 |
+| 17-22 | CDS: the hold capacitor samples OUT (V0) while the bottoms equalize to VREF2 |
 | 23-31 | FORCE and pedestal: half of P moved onto Cf, 20 fC pedestal stepped |
 | 32-111 | INT: photodiode (or injector in test mode) on SUM |
 | 112-195 | Ten decisions: bit 1 at tick 115, bits 2-5 of 10 ticks, bits 6-10 of 8 ticks |
