@@ -41,14 +41,14 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from `signoff run` of signoff/nep_monitor_adc.toml and of signoff/core.toml on 2026-12-23, on the sources of the commit that added the drawn core to the channel's configuration. Every bench that holds the core (channel, overload, settle, transfer settling, comparator kickback) simulates the core extracted from its layout; the block benches of the OTA, the capacitor bank and the bootstrapped switch simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 87e04ce (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. Every bench that holds the core (channel, overload, settle, transfer settling, comparator kickback) simulates the core extracted from its layout; the block benches of the OTA, the capacitor bank and the bootstrapped switch simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt (fit error, whole channel, extracted core) | at most 1.5 LSB | 2.6 | | | pending |
-| linearity (fit error, extracted core) | at most 1.5 LSB | 2.6 | 6.4 | 6.0 | pending |
-| test_charge (extracted core) | at most 8 LSB | 2.41 | 2.06 | 2.87 | met |
-| power (extracted core) | at most 1.7 mW | 0.668 | | | met |
+| linearity (fit error, extracted core) | at most 1.5 LSB | 2.6 | 6.8 | 6.4 | pending |
+| test_charge (extracted core) | at most 8 LSB | 1.59 | 0.40 | 6.18 | met |
+| power (extracted core) | at most 1.7 mW | 0.672 | | | met |
 | pm_integrate | at least 55 deg | 60.6 | 60.2 | 59.8 | met |
 | pm_transfer | at least 55 deg | 70.1 | 70.1 | 69.2 | met |
 | pm_calibrate | at least 45 deg | 86.2 | 81.7 | 95.0 | met |
@@ -59,12 +59,12 @@ The figures below come from `signoff run` of signoff/nep_monitor_adc.toml and of
 | ota_residual_offset (project row, channel's own CAL) | at most 0.05 mV | 0.015 | 0.039 | 0.048 | met |
 | boost_p_margin (project row) | at least 45 deg | 47.5 | 42.0 | 51.4 | pending at slow |
 | boost_n_margin (project row) | at least 45 deg | 55.0 | 52.6 | 57.5 | met |
-| share_settling (project row) | at most 5e-5 | 4.0e-6 | 2.9e-3 | 2.7e-7 | pending at slow |
-| transfer_settling (project row, extracted core) | at most 0.1 mV | 0.97 | 0.92 | 0.91 | pending |
-| join_settling (project row, extracted core) | at most 5e-5 | 8.4e-5 | 2.2e-2 | 1.0e-6 | pending |
-| discharge_settling (project row, extracted core) | at most 5e-5 | 1.9e-6 | 4.9e-4 | 1.4e-6 | pending at slow |
-| v0_sample (project row, extracted core) | at most 0.05 mV | 0.020 | 0.053 | 0.008 | pending at slow |
-| bit_charge (project row) | at most 4 aC | 7.3 | 2.3 | 33.4 | pending at tt and fast |
+| share_settling (project row) | at most 5e-5 | 4.1e-6 | 3.0e-3 | 2.7e-7 | pending at slow |
+| transfer_settling (project row, extracted core) | at most 0.1 mV | 1.02 | 0.96 | 0.97 | pending |
+| join_settling (project row) | at most 5e-5 | 8.6e-5 | 2.2e-2 | 1.0e-6 | pending |
+| discharge_settling (project row) | at most 5e-5 | 1.9e-6 | 4.8e-4 | 1.5e-6 | pending at slow |
+| v0_sample (project row) | at most 0.05 mV | 0.020 | 0.055 | 0.008 | pending at slow |
+| bit_charge (project row) | at most 4 aC | 3.5 | 2.7 | 31.1 | pending at fast |
 | switch_ron (project row) | at most 0.8 kohm | 1.08 | 1.96 | 0.875 | pending |
 | switch_stress (project row) | at most 1.26 V | 1.02 | 0.98 | 1.05 | met |
 | switch_gate_bulk_off (project row) | at most 1.26 V | 0.0020 | 0.0016 | 0.0019 | met |
@@ -72,19 +72,19 @@ The figures below come from `signoff run` of signoff/nep_monitor_adc.toml and of
 | comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
 | comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
 | comparator_kickback (project row, extracted core) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0035 | met |
-| overload_zero_code (project row, 3 mismatch samples, extracted core) | at least 1 | 31 | | | met |
-| overload_full_code (project row, 3 mismatch samples, extracted core) | at most 1022 | 878 | | | met |
+| overload_zero_code (project row, 3 mismatch samples, extracted core) | at least 1 | 30 | | | met |
+| overload_full_code (project row, 3 mismatch samples, extracted core) | at most 1022 | 883 | | | met |
 | overload_recovery (project row, 3 mismatch samples, extracted core) | at most 1 LSB | 0 | | | met |
 
-In the three mismatch samples the overload deck read 31, 871, 1023 and 31; 31, 877, 1023 and 31; and 35, 878, 1023 and 35 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 862, 55, 539, 219, 701 and 379 at tt for 490, 10, 298, 106, 394 and 202 fC, and 461 for the test frame; 765, 51, 473, 191, 619, 335 and 447 at slow; 951, 61, 599, 239, 771, 423 and 463 at fast. The 10 fC frame sits beside a step of four codes that one marginal decision settles: in single-frame runs on the same extracted core it read 59 at reltol 1e-4 and 55 at 1e-3 and 1e-5, and with 59 the fit error at tt would be 1.2 LSB. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
+In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
 
-The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above signoff/core.toml passes every row: the core passes the kit's DRC and LVS, is 0.196 mm2, and its six top plates carry 168.9 fF of wiring each with a spread of 0.013 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 84 um instead of 8.4 um) was caught. Probing the extracted core tick by tick found two layout faults and one circuit fault, each fixed (doc/design_notes.rst, Drawn core in the channel): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, and boost capacitors sized for a gate node a third as large as the drawn one.
+The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above both configurations reach SIGNOFF PASS: the core passes the kit's DRC and LVS, is 0.208 mm2, and its six top plates carry 174.8 fF of wiring each with a spread of 0.037 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 3.2 um instead of 32.0 um) was caught. Probing the extracted core tick by tick found two layout faults and three circuit faults, each fixed (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, boost capacitors sized for a gate node a third as large as the drawn one, bottom plates let go on the same edge as their tops, and bottom gates whose impedance differed between VREFN and VREFP.
 
 | Row (signoff/core.toml) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | DRC, LVS, extraction of core | zero errors, match | pass | | | met |
-| core_plate_spread (project row, extracted) | at most 0.1 fF | 0.013 | | | met |
-| pm_core (extracted core, worst of integration and transfer with the ATEST load) | at least 55 deg | 65.8 | 63.0 | 66.8 | met |
+| core_plate_spread (project row, extracted) | at most 0.1 fF | 0.037 | | | met |
+| pm_core (extracted core, worst of integration and transfer with the ATEST load) | at least 55 deg | 65.9 | 63.1 | 66.9 | met |
 
 ![Drawn core](doc/core.png)
 
@@ -121,11 +121,11 @@ A frame is 200 ticks of 5 ns. While RST_N is low, and in idle, the sequencer hol
 
 ## Simulation time
 
-The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. `make cputime` on 2026-12-23 (schematic core, one thread each, 8 cores) took 1402 s of CPU at tt and 1449 s at slow, 192 and 198 s a frame. With the drawn core extracted, the bench took 2102 s at tt, 2152 s at slow and 2064 s at fast in the signoff run named under Results, about 290 s a frame with the machine's eight cores shared. One frame from power-up alone took 7.7 min on one thread at tt.
+The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frames) on one ngspice thread. The goal (nep-monitor-adc architecture, Budgets) is 1 min a frame. `make cputime` on 2026-12-23 (schematic core, one thread each, 8 cores) took 1402 s of CPU at tt and 1449 s at slow, 192 and 198 s a frame. With the drawn core extracted, `signoff sim` of the channel bench on the circuits of commit 379b545 took 2297 s of CPU at tt, 2394 s at slow and 2254 s at fast (one thread each, five to eight runs sharing the 8 cores, 2026-12-23), about 310 s a frame. One 10 fC frame from power-up took 398 s at tt and 411 s at slow.
 
 ## CI time
 
-The CI run of commit a8a6736 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23) took 51.5 min of wall time on 8 cores, of which `make test` took 3083 s. It ended with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. Every row read the same figure as in the run named under Results. The goal is 30 min, and this run misses it (item ci_time in signoff/pending). The seven-frame channel bench on the extracted core takes about 35 to 50 min at each corner, and the three corners run side by side with the overload deck in three mismatch samples, the bit-charge bench and signoff/core.toml. Running each frame as its own one-thread job would bring the channel bench's wall time down to one frame's. The CI run of commit 49d957e, with the schematic core, took 32.7 min.
+The CI run of commit 87e04ce (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 43.5 min of wall time and 16,200 s of CPU on 8 cores, of which `make test` took 2606 s. It ended with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner, and the three corners run side by side with the overload deck in three mismatch samples, the bit-charge and transfer benches and signoff/core.toml. The CI run of commit a8a6736 took 51.5 min with other runs on the machine, and that of commit 49d957e, with the schematic core, 32.7 min.
 
 ## Documents
 
