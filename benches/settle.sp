@@ -10,9 +10,9 @@ vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
 
 * bank controls, 5 ns ticks and 50 ps edges through 100 ohm
-* Tops charge on SUM to 15 ns, their bottoms let go at 20 ns and equalize from 25 ns. A P top then discharges
-* for 3 ticks from 35 ns and joins its partner for 1 tick from 55 ns, after the gap tick of
-* the bit cycle; the N side does the same from 70 ns and 90 ns. alt stays low, so the first
+* Tops charge on SUM to 15 ns, their bottoms let go at 20 ns and equalize from 25 ns. A P
+* top then discharges for 3 ticks from 35 ns and joins its partner for 1 tick from 55 ns,
+* after the gap tick of the bit cycle; the N side does the same from 70 ns and 90 ns. alt stays low, so the first
 * unit of each reservoir discharges.
 vchg chg_s 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
 vbottom bottom_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
@@ -67,6 +67,16 @@ vrel rel_s 0 pwl(0 0 80n 0 80.05n {vdd})
 rrel rel_s rel 100
 vrelb relb_s 0 pwl(0 {vdd} 80n {vdd} 80.05n 0)
 rrelb relb_s relb 100
+* The hold copies' bank follows the channel's release: tops off SUM at tick 15, T and the
+* bottoms let go at tick 16, and the equalize moves the tops from tick 17, inside the sample.
+vchgh chgh_s 0 pwl(0 {vdd} 75n {vdd} 75.05n 0)
+rchgh chgh_s chgh 100
+vbottomh bottomh_s 0 pwl(0 {vdd} 80n {vdd} 80.05n 0)
+rbottomh bottomh_s bottomh 100
+vparkh parkh_s 0 pwl(0 {vdd} 80n {vdd} 80.05n 0)
+rparkh parkh_s parkh 100
+veqh eqh_s 0 pwl(0 0 85n 0 85.05n {vdd})
+reqh eqh_s eqh 100
 
 .subckt settle_hold vdd chg bottom eq park cal samp rel out v0
 vr2 vref2_s 0 0.6
@@ -107,8 +117,8 @@ xwhr hold_r 0 cparasitic c=5f
 .ends settle_hold
 
 * The inverter turns a rising control into a falling plate, which lifts OUT.
-xrise vdd chg bottom eq park cal samp rel outr v0r settle_hold
-xfall vdd chg bottom eq park cal samp relb outf v0f settle_hold
+xrise vdd chgh bottomh eqh parkh cal samp rel outr v0r settle_hold
+xfall vdd chgh bottomh eqh parkh cal samp relb outf v0f settle_hold
 
 .control
 set num_threads=1
