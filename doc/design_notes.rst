@@ -262,7 +262,7 @@ One chg edge opened the top switches and the bottom switches together. The botto
 
 The sequencer now opens the top switches at tick 15, as before, and the bottom switches a tick later on their own line (bottom, with its own driver in the bank), and closes the equalize from tick 17 after a gap tick. A top then leaves SUM with its bottom held, and nothing that happens after that changes its charge. The sequencer bench fails if bottom falls with chg or in the tick after it. In the same frame (attempt 1) the tops kept -0.94 mV (P) and -2.16 mV (N) at tt, and after the equalize P and N stood 377.8 and -381.1 mV from VREF2.
 
-The 1.2 mV left between P and N came from the bottom gates. A P bottom sits at VREFN through the NMOS of its 4 um gate and an N bottom at VREFP through the PMOS, which has about 2.5 times the resistance, so the charge that the top switch releases split differently between the top and the bottom. A bench of the schematic bank releasing its tops onto a held SUM read -1.40 mV on P and -1.70 mV on N at tt, and with both bottoms at the same reference the two matched within 0.02 mV. With a 10 um PMOS in each bottom gate it reads -1.41 and -1.45 mV at tt, -0.518 and -0.520 mV at slow and -2.72 and -2.73 mV at fast. In the probed frame on the extracted core (attempt 2) the tops kept -1.23 and -1.24 mV (P) and -1.40 and -1.42 mV (N) at tt, and after the equalize P and N stood 376.0 and -378.5 mV from VREF2. Their sum, -2.5 mV, is twice the common offset of the tops, which every plate carries alike and which the search does not see. The wider bottom gates moved the bank's drawing, and the plate trims were refitted (spread 0.037 fF).
+The 1.2 mV left between P and N came from the bottom gates. A P bottom sits at VREFN through the NMOS of its 4 um gate and an N bottom at VREFP through the PMOS, which has about 2.5 times the resistance, so the charge that the top switch releases split differently between the top and the bottom. A bench of the schematic bank releasing its tops onto a held SUM read -1.40 mV on P and -1.70 mV on N at tt, and with both bottoms at the same reference the two matched within 0.02 mV. With a 10 um PMOS in each bottom gate it reads -1.41 and -1.45 mV at tt, -0.518 and -0.520 mV at slow and -2.72 and -2.73 mV at fast. In the probed frame on the extracted core (attempt 2) the tops kept -1.23 and -1.24 mV (P) and -1.40 and -1.42 mV (N) at tt, and after the equalize P and N stood 376.0 and -378.5 mV from VREF2. Their sum, -2.5 mV, is twice the common offset of the tops, which every plate carries alike and which the search does not see. The wider bottom gates moved the bank's drawing. With the 10 um PMOS in two or four fingers the row placer routed the bank into a short between sum and several control lines (LVS of signoff/core.toml), and with six fingers it placed the OTA under the bank's spine. Eight fingers of 1.25 um keep the bottom cell as tall as before, and the core then passes DRC and LVS. The plate trims were refitted (spread 0.037 fF).
 
 The frame shows what is left for the reservoirs. The N join in FORCE leaves t5 and t6 0.7 mV apart at tt (0.54 fC) and 3.3 mV apart at slow. At tt this is the drawn switch cell, whose gate couples 1.00 fF to terminal b and 0.09 fF to terminal a, so each join and share puts about 1.3 fC more on one of its plates when it opens (extracted couplings of xj56, xs13, xs24, xs53 and xs64). At slow the N join does not settle in its one tick. The bench settle at slow leaves 2.2e-2 of a bit-3 join near VREF2 with the small boost and 2.9e-3 of a bit-2 join with the full boost, because the boost on VREF2 leaves about 0.6 V of gate drive there.
 
@@ -285,6 +285,10 @@ The seven-frame channel bench on the extracted core read as below (``signoff sim
      - 2.6, 6.8, 6.4
 
 Attempt 2 is kept, because the probed frame shows every plate leaving the release with the same offset, which is what the search needs. The channel's figure does not judge a change of this size. Its endpoints at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb, as the 10 fC frame did with reltol (Drawn core in the channel), and each moves the line by that much. The largest errors left in the probed frames are the switch cells' uneven charge at each share and join and the joins that do not settle at slow, and at fast the bench bit_charge shows leakage into SUM (Net charge per bit cycle). Which of them sets each corner's figure has not been measured. In the same runs the test-mode frame read 455, 443 and 463 at tt, slow and fast, 1.6, 0.4 and 6.2 LSB from the line, because the line's endpoints moved while the test code did not.
+
+ Since the bottoms are let go a tick after the tops, the equalize moves the tops from tick 17, inside the sample window, and T leaves SUM at tick 16. The bench's hold copies now follow that release and read 0.029, 0.059 and 0.013 mV (``signoff sim`` of settle on commit d74a0fe, 2026-12-23), where their bank had been released long before the sample.
+
+Net charge per bit cycle). Which of them sets each corner's figure has not been measured. In the same runs the test-mode frame read 455, 443 and 463 at tt, slow and fast, 1.6, 0.4 and 6.2 LSB from the line, because the line's endpoints moved while the test code did not.
 
 V0 sample
 ---------

@@ -63,7 +63,7 @@ The figures below come from the CI run of commit 87e04ce (`bash .ci/run` on a cl
 | transfer_settling (project row, extracted core) | at most 0.1 mV | 1.02 | 0.96 | 0.97 | pending |
 | join_settling (project row) | at most 5e-5 | 8.6e-5 | 2.2e-2 | 1.0e-6 | pending |
 | discharge_settling (project row) | at most 5e-5 | 1.9e-6 | 4.8e-4 | 1.5e-6 | pending at slow |
-| v0_sample (project row) | at most 0.05 mV | 0.020 | 0.055 | 0.008 | pending at slow |
+| v0_sample (project row, settle bench of commit d74a0fe) | at most 0.05 mV | 0.029 | 0.059 | 0.013 | pending at slow |
 | bit_charge (project row) | at most 4 aC | 3.5 | 2.7 | 31.1 | pending at fast |
 | switch_ron (project row) | at most 0.8 kohm | 1.08 | 1.96 | 0.875 | pending |
 | switch_stress (project row) | at most 1.26 V | 1.02 | 0.98 | 1.05 | met |
