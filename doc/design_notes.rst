@@ -286,14 +286,10 @@ The seven-frame channel bench on the extracted core read as below (``signoff sim
 
 Attempt 2 is kept, because the probed frame shows every plate leaving the release with the same offset, which is what the search needs. The channel's figure does not judge a change of this size. Its endpoints at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb, as the 10 fC frame did with reltol (Drawn core in the channel), and each moves the line by that much. The largest errors left in the probed frames are the switch cells' uneven charge at each share and join and the joins that do not settle at slow, and at fast the bench bit_charge shows leakage into SUM (Net charge per bit cycle). Which of them sets each corner's figure has not been measured. In the same runs the test-mode frame read 455, 443 and 463 at tt, slow and fast, 1.6, 0.4 and 6.2 LSB from the line, because the line's endpoints moved while the test code did not.
 
- Since the bottoms are let go a tick after the tops, the equalize moves the tops from tick 17, inside the sample window, and T leaves SUM at tick 16. The bench's hold copies now follow that release and read 0.029, 0.059 and 0.013 mV (``signoff sim`` of settle on commit d74a0fe, 2026-12-23), where their bank had been released long before the sample.
-
-Net charge per bit cycle). Which of them sets each corner's figure has not been measured. In the same runs the test-mode frame read 455, 443 and 463 at tt, slow and fast, 1.6, 0.4 and 6.2 LSB from the line, because the line's endpoints moved while the test code did not.
-
 V0 sample
 ---------
 
-When the reset opens, OUT steps by about 8 mV, and with a 2 kohm hold resistor V0 was still 0.12 mV from OUT at the end of CDS at slow (probed frame). The resistor is now 1 kohm, and the bench settle reads 0.018, 0.043 and 0.008 mV at tt, slow and fast against 0.05 mV. The wider bandwidth raises the OTA noise sampled onto V0, which the model's noise row will count.
+When the reset opens, OUT steps by about 8 mV, and with a 2 kohm hold resistor V0 was still 0.12 mV from OUT at the end of CDS at slow (probed frame). The resistor is now 1 kohm, and the bench settle reads 0.018, 0.043 and 0.008 mV at tt, slow and fast against 0.05 mV. The wider bandwidth raises the OTA noise sampled onto V0, which the model's noise row will count. Since the bottoms are let go a tick after the tops, the equalize moves the tops from tick 17, inside the sample window, and T leaves SUM at tick 16. The bench's hold copies now follow that release and read 0.029, 0.059 and 0.013 mV (``signoff sim`` of settle on commit d74a0fe, 2026-12-23), where their bank had been released long before the sample.
 
 Net charge per bit cycle
 ------------------------
