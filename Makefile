@@ -42,6 +42,11 @@ citime:
 	@mkdir -p build
 	$(PYTHON) scripts/cputime.py --test
 
+# sequencer through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/sequencer_flow.py
+
 # drawn parts of the core, from the kit's PCells
 .PHONY: layout
 layout:
@@ -70,3 +75,8 @@ crossings:
 	@mkdir -p $(dir $(CROSSINGS_OUT))
 	{ date -u; signoff run benches/crossings.toml -j 2 --out $(CROSSINGS_OUT) 2>&1; echo $$? > $(CROSSINGS_OUT).status; } | tee $(CROSSINGS_OUT).log
 	@exit $$(cat $(CROSSINGS_OUT).status)
+
+# one frame's OUT, V0 and phases at tt, drawn into doc/frame.png
+.PHONY: plots
+plots: build/sequencer.vvp layout
+	$(PYTHON) scripts/plot_frame.py

@@ -1,0 +1,1 @@
+"""Charge model of the nep-monitor-adc converter"""
