@@ -313,6 +313,31 @@ MSB transition sweep
 
 ``make msb-sweep`` ran on the schematic before the drawn core was in the channel, one one-thread frame a job (``--corners tt -j 2`` and ``--corners slow -j 2``, started 2026-12-23 03:02 and 03:13 UTC). At tt the codes went from 508 at 284.18 fC straight to 512 at 284.33 fC: codes 509, 510 and 511 are missing, 512 is 6.25 LSB wide (284.33 to 287.89 fC) and 513 is 1.00 LSB wide. At slow (0.665 fC a code) the codes went from 506 at 318.15 fC to 512 at 318.32 fC: codes 507 to 511 are missing, 512 is 7.25 LSB wide (318.32 to 322.97 fC) and 513 is 1.00 LSB wide. So the search still places bit 1's threshold about 3.7 fC (tt) and 4.7 fC (slow) away from where bits 2 to 10 place it. The probed reservoirs after FORCE (Linearity at the slow corner) point the same way: if P and N differ by 1.2% of their 300 fC, the bits below the MSB add up to about 3.6 fC more or less than bit 1's step. The six-charge fit does not see it, because none of the six charges falls near 286 fC. The sweep has not been run again on the extracted core or after the release change (Release of the reservoirs), because each corner takes about 40 one-thread frames.
 
+Decision path of the sequencer
+------------------------------
+
+The sequencer takes the comparator's decision straight into the registers of the next bit's first share tick, one clock edge after it strobes. The first constraint gave the comparator 4 ns of the 5 ns tick, the plan's decision budget, and the stock flow then missed setup by 0.684 ns at the slow corner: after cmp's 0.5 ns, the 0.5 ns left was less than the six gates (1.0 ns) from dec to the parity, alt, share and decision registers, and timing repair after the clock tree could not shorten them (``python3 scripts/sequencer_flow.py``, 2026-12-23). The comparator decides in 1.12 ns at slow at 0.05 mV overdrive (row comparator_decision), so its row now allows 3 ns and the constraint gives dec 3.5 ns after the edge. The same flow then closes with 0.041 ns of setup slack and 0.110 ns of hold slack, and no routing violations. The flow also reports 1.36 mW for the sequencer at 200 MHz from the typical Liberty, almost all of it in its 63 flip-flops and the clock tree, so the channel and its logic draw 2.03 mW against the specification's 1.7 mW (item total_power in signoff/pending).
+
+Strobe after the join (open)
+----------------------------
+
+In every bit cycle of bits 2 to 10, T leaves SUM at the join tick and the comparator strobes on the next clock edge, the same edge on which the join switch opens. SUM steps by about 7 mV when T leaves, OUT rings with a period near 5.5 ns, and the opening join kicks OUT again through the wiring, so OUT moves by several millivolts inside the strobe tick (a probed bit-charge deck at tt, OUT read every nanosecond). Bit 1 has no transfer before its strobe and sees a settled OUT. The model's bit-charge decks read the comparator's preamplifier on OUT in the first half nanosecond of each strobe tick against its level at the tick's end, referred to its input through its gain (6.2 at tt): bits 2 to 10 decide as if OUT stood 1.51 mV (after a 1) and 1.11 mV (after a 0) lower than it does (``signoff sim`` of the model bench at tt, 2026-12-23). In the model this moves bit 1's threshold against the others and gives 1.88 LSB of DNL at code 512 alone, which is the size of the code-512 widths that the MSB sweep and the probed frames show on transistors. At slow the offset is 2.7 mV and the model's DNL 4.59 LSB with three missing codes, and in the ten mismatch samples at tt it moves from 0.3 to 3.6 mV, partly because the preamplifier's own offset in each sample moves where it reads the kick. The planted model fault (unit C1 drawn 19.8 um square) makes C1 591.2 fF and leaves a missing code at tt, so dnl fails with it, but dnl fails without it too until this offset is removed. A first version read OUT itself half a nanosecond after the edge, where the join's kick peaks, and gave 5 to 9 mV, which the preamplifier does not follow. The strobe must come later than the join's edge and OUT must settle faster after T leaves SUM.
+
+Kickback bench in a mismatch sample
+-----------------------------------
+
+The model's kickback deck forces three high and three low decisions by stepping OUT 3 mV above and below the held V0. In mismatch sample 9 at tt all six decisions went high, because the comparator's own offset in that sample is larger than 3 mV, and the model bench stopped, as it must when a forced decision goes the wrong way. The step is now 15 mV, and sample 9 reads a kickback of the same size as the others.
+
+Two megasamples a second (open)
+-------------------------------
+
+The stretch bench channel_2msps runs the same sequencer from a 400 MHz clock, so a frame is 500 ns and INT 200 ns, with the six linearity charges. It read 847, 45, 519, 206, 688 and 368 for 490, 10, 298, 106, 394 and 202 fC at tt, 7.2 LSB from the two-point line (``signoff sim`` of channel_2msps at tt on commit 7a9f210, 2026-12-23, 2108 s of CPU). A probed copy of the same deck shows the cause: each strobe of bits 2 to 10 now comes 2.5 ns after T leaves SUM, while OUT still stands 4.6 to 7.4 mV below the level it settles to, and in the 298 fC frame bit 7 saw -0.7 mV at its strobe against +4.3 mV settled and decided low (code 519 where the line gives 526). The 12.5 ns transfers also leave about 3.3 mV. Bit 1, with no transfer before it, reads a settled OUT. The stretch row needs a tick between the join and the strobe, or an OTA that recovers faster when T leaves SUM.
+
+Noise at the fast corner (open)
+-------------------------------
+
+The model adds every noise term at the worst decision (bit 10), each traced through the search from its own event: the comparator and the OTA at the decision and at the V0 sample from .noise, kT/C of the hold capacitor and of Cos, of the reservoirs' charging, of every share, discharge and join, of T leaving SUM after each transfer, and of the photodiode joining and leaving SUM. It reads 0.632, 0.514 and 0.771 LSB at tt, slow and fast (``signoff sim`` of the model bench on the circuits of commit 7a9f210, 2026-12-23), against 0.7. At fast the OTA's noise at the decision gives 0.376 LSB alone (0.221 mV at OUT, where the plan budgeted 0.13 fC), and the LSB is 10% smaller at cap bcs. kT/C on Cos counts 0.24 LSB because a residual offset from CAL acts on every discharge and adds up through the ten bits (3.7 times at bit 10). No circuit change has been tried yet. The levers are the OTA's noise bandwidth at the decision (CL, or a lower-noise input pair) and a larger unit.
+
 Crossings
 ---------
 

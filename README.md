@@ -38,10 +38,12 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 | core | spice/core.spice | The drawn core: ota, capbank, Cf and CL (their driven plate is the port outf, apart from the OTA's out) and the bootstrapped reset switch |
 | channel | spice/channel.spice | The core with out and outf joined, hold and its 1 kohm resistor, bootstrapped sample switch, integrate and dump switches, pedestal, ATEST gate |
 | sequencer | rtl/sequencer.sv | 200-tick frame at 200 MHz, START and TEST_EN handling, code and valid |
+| sequencer flow | flow/sequencer, scripts/sequencer_flow.py | The stock OpenROAD flow on ihp-sg13g2 at 5 ns, slow and fast corners with a 5% derate, and the constraint on dec's arrival |
+| model | model/ | Charge model of the search (numpy and scipy) with its block benches on the extracted core, DNL and noise, and the agreement bench |
 
 ## Results
 
-The figures below come from the CI run of commit 87e04ce (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. Every bench that holds the core (channel, overload, settle, transfer settling, comparator kickback) simulates the core extracted from its layout; the block benches of the OTA, the capacitor bank and the bootstrapped switch simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The transistor figures below come from the CI run of commit 7a9f210 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml; they equal those of the CI run of commit 87e04ce except v0_sample. The rows of the model, the agreement bench, the sequencer's flow and the 2 MS/s bench come from `signoff sim` of their benches on the same circuits (2026-12-23). Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -63,20 +65,29 @@ The figures below come from the CI run of commit 87e04ce (`bash .ci/run` on a cl
 | transfer_settling (project row, extracted core) | at most 0.1 mV | 1.02 | 0.96 | 0.97 | pending |
 | join_settling (project row) | at most 5e-5 | 8.6e-5 | 2.2e-2 | 1.0e-6 | pending |
 | discharge_settling (project row) | at most 5e-5 | 1.9e-6 | 4.8e-4 | 1.5e-6 | pending at slow |
-| v0_sample (project row, settle bench of commit d74a0fe) | at most 0.05 mV | 0.029 | 0.059 | 0.013 | pending at slow |
+| v0_sample (project row) | at most 0.05 mV | 0.029 | 0.059 | 0.013 | pending at slow |
 | bit_charge (project row) | at most 4 aC | 3.5 | 2.7 | 31.1 | pending at fast |
 | switch_ron (project row) | at most 0.8 kohm | 1.08 | 1.96 | 0.875 | pending |
 | switch_stress (project row) | at most 1.26 V | 1.02 | 0.98 | 1.05 | met |
 | switch_gate_bulk_off (project row) | at most 1.26 V | 0.0020 | 0.0016 | 0.0019 | met |
 | switch_held (project row) | at most 5 kohm | 0.91 | 1.41 | 1.08 | met |
 | comparator_noise (project row, .noise estimate) | at most 0.15 mV | 0.097 | 0.078 | 0.114 | met |
-| comparator_decision (project row) | at most 4 ns | 0.77 | 1.12 | 0.60 | met |
-| comparator_kickback (project row, extracted core) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0035 | met |
+| comparator_decision (project row) | at most 3 ns | 0.77 | 1.12 | 0.60 | met |
+| comparator_kickback (project row, OTA schematic) | at most 0.03 mV | 0.0002 | 0.0002 | 0.0035 | met |
 | overload_zero_code (project row, 3 mismatch samples, extracted core) | at least 1 | 30 | | | met |
 | overload_full_code (project row, 3 mismatch samples, extracted core) | at most 1022 | 883 | | | met |
 | overload_recovery (project row, 3 mismatch samples, extracted core) | at most 1 LSB | 0 | | | met |
+| dnl (model) | at most 0.9 LSB | 1.87 | 4.59 | 1.00 | pending |
+| dnl_mismatch (model, 10 mismatch samples) | at most 0.9 LSB | 5.23 | | | pending |
+| noise (model, .noise and kT/C) | at most 0.7 LSB | 0.632 | 0.514 | 0.771 | pending at fast |
+| model_agreement (extracted core and model, before the strobe offset was in the model) | at most 1 LSB | 2.6 | 6.0 | 5.8 | pending |
+| sequencer_route (violations) | 0 | 0 | | | met |
+| sequencer_setup (slow and fast, 5% derate) | at least 0 ns | 0.041 | | | met |
+| sequencer_hold (slow and fast, 5% derate) | at least 0 ns | 0.110 | | | met |
+| dnl_11bit (model, stretch) | at most 1 LSB | 3.74 | 9.17 | 1.25 | stretch, missed |
+| rate_2msps (extracted core, stretch) | at most 1.5 LSB | 7.2 | | | stretch, missed |
 
-In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The rows dnl, dnl_mismatch and noise (model), model_agreement, and sequencer_route, sequencer_setup and sequencer_hold (the sequencer's flow) have no bench yet. The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught.
+In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The model reads the extracted core at each corner: its DNL is set by the offset that bits 2 to 10 see at their strobes against bit 1 (doc/design_notes.rst, Strobe after the join), and its noise misses at fast by 0.07 LSB (Noise at the fast corner). The sequencer's flow routes it on a 135 x 135 um block with 366 cells, and the sequencer draws 1.36 mW at 200 MHz (typical Liberty), so the IP with its logic draws 2.03 mW against the specification's 1.7 mW (item total_power). The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught. The model's planted fault (unit C1 drawn 19.8 um square, tests/faults/model_unit_size_slip.patch) makes C1 591.2 fF against 603.2 fF and leaves a missing code at tt (`signoff sim` of the model bench on a patched copy, before the strobe offset was in the model), so row dnl fails with it, but dnl also fails without it until the strobe offset is removed.
 
 The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above both configurations reach SIGNOFF PASS: the core passes the kit's DRC and LVS, is 0.208 mm2, and its six top plates carry 174.8 fF of wiring each with a spread of 0.037 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 3.2 um instead of 32.0 um) was caught. Probing the extracted core tick by tick found two layout faults and three circuit faults, each fixed (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, boost capacitors sized for a gate node a third as large as the drawn one, bottom plates let go on the same edge as their tops, and bottom gates whose impedance differed between VREFN and VREFP.
 
@@ -102,6 +113,8 @@ You need the `signoff` command installed on the machine: it is the project's sig
 | `make msb-sweep` | Sweeps single-burst frames across the MSB transition in quarter-LSB steps and prints the widths of codes 509 to 514, outside CI |
 | `make cputime` | Runs the channel bench at tt and slow, one thread each, and prints the CPU time per 1 us frame |
 | `make citime` | Runs .ci/run and prints its wall time |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow into build/flow and prints its violations, slack and power |
+| `make plots` | Simulates one 298 fC frame at tt and draws doc/frame.png |
 
 .ci/run installs what the test uses into build/ and runs `make test` from a clean clone.
 
@@ -126,6 +139,12 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 ## CI time
 
 The CI run of commit 87e04ce (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 43.5 min of wall time and 16,200 s of CPU on 8 cores, of which `make test` took 2606 s. It ended with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner, and the three corners run side by side with the overload deck in three mismatch samples, the bit-charge and transfer benches and signoff/core.toml. The CI run of commit a8a6736 took 51.5 min with other runs on the machine, and that of commit 49d957e, with the schematic core, 32.7 min.
+
+## Model
+
+The model (model/) follows the search event by event: the six units with their own capacitance and plate wiring, the reservoirs' release, FORCE, the shares, the transfers with the OTA's finite gain over the swing, the alternating discharged half and the joins. It adds the residual offset r at every discharge, the net charge that each bit cycle leaves on SUM (a constant and a decision-dependent part), the comparator's kickback on V0, and the offset that bits 2 to 10 see at their strobes against bit 1. Every parameter comes from short block benches (model/decks) that the model runs itself on the extracted core at the corner and seed it is given: capacitances as ngspice sets them with the kit's mismatch, plate wiring from the extracted netlist, gain from operating points and AC runs, r from the channel's own CAL, bit charge, kickback and strobe offset from short transients, and noise from .noise (an estimate). The code edges are found with scipy's root finder, and each noise term is traced through the search from its own event. `python3 -m model` is the command bench model, and `python3 -m model.agreement` runs the six linearity frames on transistors, each its own one-thread ngspice job, beside the model at the same corner.
+
+The datasheet is doc/datasheet.rst. Its plots are made by scripts/plot_datasheet.py (DNL and the transfer curve, from a model run's params.json and a channel run's log) and scripts/plot_frame.py (one frame).
 
 ## Documents
 
