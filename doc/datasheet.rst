@@ -119,7 +119,7 @@ Hold RST_N low for 5 us after the supply ramp, so that the bias settles. While R
 Results
 -------
 
-Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator, injector and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). The transistor figures come from the CI run named in the README's results, and the model's from ``signoff sim`` of the model bench on the same circuits (circuits of commit 7a9f210 with the model as first built, 2026-12-23).
+Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator, injector and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). Every figure in the table comes from the CI run of commit 8a917da (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +163,10 @@ Each figure names where it comes from: the extracted core (the drawn core extrac
      - model (.noise and kT/C)
    * - Model against transistors (LSB)
      - 1.0
-     - 2.6
-     - 6.0
-     - 5.8
-     - extracted core and model, before the strobe offset was in the model
+     - 3.2
+     - 6.6
+     - 6.4
+     - extracted core and model
    * - OTA phase margin, integration (deg)
      - 55
      - 60.6

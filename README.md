@@ -43,7 +43,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The transistor figures below come from the CI run of commit 7a9f210 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml; they equal those of the CI run of commit 87e04ce except v0_sample. The rows of the model, the agreement bench, the sequencer's flow and the 2 MS/s bench come from `signoff sim` of their benches on the same circuits (2026-12-23). Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. The transistor rows that it shares with the CI runs of commits 87e04ce and 7a9f210 read the same there, except v0_sample, and the model's rows the same as `signoff sim` of the model bench on the circuits of 7a9f210. That run ended SIGNOFF FAIL only because the model's planted fault was not yet listed in signoff/pending (signoff counts it as able to catch nothing while row dnl fails without it), which the next commit lists. Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -80,14 +80,14 @@ The transistor figures below come from the CI run of commit 7a9f210 (`bash .ci/r
 | dnl (model) | at most 0.9 LSB | 1.87 | 4.59 | 1.00 | pending |
 | dnl_mismatch (model, 10 mismatch samples) | at most 0.9 LSB | 5.23 | | | pending |
 | noise (model, .noise and kT/C) | at most 0.7 LSB | 0.632 | 0.514 | 0.771 | pending at fast |
-| model_agreement (extracted core and model, before the strobe offset was in the model) | at most 1 LSB | 2.6 | 6.0 | 5.8 | pending |
+| model_agreement (extracted core and model) | at most 1 LSB | 3.2 | 6.6 | 6.4 | pending |
 | sequencer_route (violations) | 0 | 0 | | | met |
 | sequencer_setup (slow and fast, 5% derate) | at least 0 ns | 0.041 | | | met |
 | sequencer_hold (slow and fast, 5% derate) | at least 0 ns | 0.110 | | | met |
 | dnl_11bit (model, stretch) | at most 1 LSB | 3.74 | 9.17 | 1.25 | stretch, missed |
 | rate_2msps (extracted core, stretch) | at most 1.5 LSB | 7.2 | | | stretch, missed |
 
-In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The model reads the extracted core at each corner: its DNL is set by the offset that bits 2 to 10 see at their strobes against bit 1 (doc/design_notes.rst, Strobe after the join), and its noise misses at fast by 0.07 LSB (Noise at the fast corner). The sequencer's flow routes it on a 135 x 135 um block with 366 cells, and the sequencer draws 1.36 mW at 200 MHz (typical Liberty), so the IP with its logic draws 2.03 mW against the specification's 1.7 mW (item total_power). The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught. The model's planted fault (unit C1 drawn 19.8 um square, tests/faults/model_unit_size_slip.patch) makes C1 591.2 fF against 603.2 fF and leaves a missing code at tt (`signoff sim` of the model bench on a patched copy, before the strobe offset was in the model), so row dnl fails with it, but dnl also fails without it until the strobe offset is removed.
+In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The model reads the extracted core at each corner: its DNL is set by the offset that bits 2 to 10 see at their strobes against bit 1 (doc/design_notes.rst, Strobe after the join), and its noise misses at fast by 0.07 LSB (Noise at the fast corner). The sequencer's flow routes it on a 135 x 135 um block with 366 cells, and the sequencer draws 1.36 mW at 200 MHz (typical Liberty), so the IP with its logic draws 2.03 mW against the specification's 1.7 mW (item total_power). The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught. The model's planted fault (unit C1 drawn 19.8 um square, tests/faults/model_unit_size_slip.patch) makes C1 591.2 fF against 603.2 fF and leaves a missing code at tt (`signoff sim` of the model bench on a patched copy, before the strobe offset was in the model), so row dnl fails with it. Row dnl also fails without it, so signoff counts the fault as able to catch nothing, and it stands in signoff/pending until dnl is met.
 
 The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above both configurations reach SIGNOFF PASS: the core passes the kit's DRC and LVS, is 0.208 mm2, and its six top plates carry 174.8 fF of wiring each with a spread of 0.037 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 3.2 um instead of 32.0 um) was caught. Probing the extracted core tick by tick found two layout faults and three circuit faults, each fixed (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, boost capacitors sized for a gate node a third as large as the drawn one, bottom plates let go on the same edge as their tops, and bottom gates whose impedance differed between VREFN and VREFP.
 
@@ -138,7 +138,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-The CI run of commit 87e04ce (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 43.5 min of wall time and 16,200 s of CPU on 8 cores, of which `make test` took 2606 s. It ended with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner, and the three corners run side by side with the overload deck in three mismatch samples, the bit-charge and transfer benches and signoff/core.toml. The CI run of commit a8a6736 took 51.5 min with other runs on the machine, and that of commit 49d957e, with the schematic core, 32.7 min.
+The CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 69.1 min of wall time and 28,300 s of CPU on 8 cores. The sequencer's flow took 325 s of it. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner on one thread, and beside it run the agreement bench (six one-thread frames at each corner), the 2 MS/s bench, the model bench in three corners and ten mismatch samples, the overload deck in three samples and signoff/core.toml. The CI run of commit 87e04ce, before the model, the agreement bench, the flow and the 2 MS/s bench, took 43.5 min and 16,200 s.
 
 ## Model
 
