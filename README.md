@@ -138,7 +138,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-The CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 69.1 min of wall time and 28,300 s of CPU on 8 cores. The sequencer's flow took 325 s of it. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner on one thread, and beside it run the agreement bench (six one-thread frames at each corner), the 2 MS/s bench, the model bench in three corners and ten mismatch samples, the overload deck in three samples and signoff/core.toml. The CI run of commit 87e04ce, before the model, the agreement bench, the flow and the 2 MS/s bench, took 43.5 min and 16,200 s.
+The CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 69.1 min of wall time and 28,300 s of CPU on 8 cores. The sequencer's flow took 325 s of it. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner on one thread, and beside it run the agreement bench (six one-thread frames at each corner), the 2 MS/s bench, the model bench in three corners and ten mismatch samples, the overload deck in three samples and signoff/core.toml. The CI run of commit 87e04ce, before the model, the agreement bench, the flow and the 2 MS/s bench, took 43.5 min and 16,200 s. The CI run of commit 58d54f3, which lists the model's fault as pending and changes nothing else that runs, exited 0 in 64.2 min with 26,300 s of CPU (`make test` 3839 s), with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN.
 
 ## Model
 
