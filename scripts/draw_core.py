@@ -1299,12 +1299,79 @@ def unmatched(devices, cell):
         device.name = f"{cell}.{device.name}"
 
 
+# Test injector, every device and wire placed here by hand. SUM is the capacitor's top plate and a
+# TopMetal2 pin over it, nothing else: no track of SUM runs beside the plate, inj_d or inj_b, whose
+# steps would add their coupling to the test charge. The plate is the capacitor's Metal5 bottom.
+INJ_X = (3.6, 7.2, 10.8)          # device columns; the NMOS below and the PMOS above share them
+INJ_NMOS = [Mos("xn1", "n", "inj_b", "inj", "vss", "vss", 0.5, 0.13, 1),
+            Mos("xn2", "n", "inj_d", "inj_b", "vss", "vss", 0.5, 0.13, 1),
+            Mos("xnr", "n", "plate", "inj_d", "vrefn", "vss", 0.3, 1.0, 1)]
+INJ_PMOS = [Mos("xp1", "p", "inj_b", "inj", "vdd", "vdd", 1.0, 0.13, 1),
+            Mos("xp2", "p", "inj_d", "inj_b", "vdd", "vdd", 1.0, 0.13, 1),
+            Mos("xpt", "p", "plate", "inj_d", "tpin", "vdd", 0.6, 1.0, 1)]
+INJ_TRACKS = ["vss", "vrefn", "inj", "inj_b", "inj_d", "tpin", "vdd", "plate"]   # Metal4, upwards
+INJ_CHANNEL = 2.15                # first track's lower edge, above the NMOS drains
+INJ_ROW_END = 12.5                # east end of both rows' taps
+INJ_CAP_X = 17.0                  # capacitor's MIM west edge, 4 um clear of every other net
+INJ_CAP = 12.86                   # 250.1 fF, as spice/injector.spice
+INJ_PORTS = ("vdd", "vss", "tpin", "vrefn", "inj")
+
+
 def draw_injector(drawing):
-    parts = read_subcircuits([INJECTOR_SPICE])
-    devices, caps = [], []
-    flatten(parts, "injector", parts["injector"]["ports"], {}, "", devices, caps)
-    unmatched(devices, "injector")
-    return draw_block(drawing, devices, caps, parts["injector"]["ports"])
+    track = {net: INJ_CHANNEL + TRACK_PITCH / 2 + index * TRACK_PITCH for index, net in enumerate(INJ_TRACKS)}
+    pmos_base = INJ_CHANNEL + len(INJ_TRACKS) * TRACK_PITCH + 1.2 + 1.0 + DRAIN_LIFT
+    spans = {net: [-3.0, -3.0] for net in INJ_PORTS}
+
+    def riser(net, x, y, upward):
+        # NMOS ports rise on Metal3 to their track, PMOS ports fall on Metal5
+        target = track[net]
+        if upward:
+            drawing.square(VIA2, x, y, CUT)
+            drawing.rect(METAL3, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, target + TRACK / 2)
+            drawing.square(VIA3, x, target, CUT)
+        else:
+            draw_via_stack(drawing, x, y)
+            drawing.rect(METAL5, x - TRACK / 2, target - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
+            drawing.square(VIA4, x, target, CUT)
+        low, high = spans.setdefault(net, [x, x])
+        spans[net] = [min(low, x), max(high, x)]
+
+    # NMOS row on y = 0, PMOS row turned over above the channel, one device in each column
+    for devices, y, flip in ((INJ_NMOS, 0.0, False), (INJ_PMOS, pmos_base, True)):
+        for device, x in zip(devices, INJ_X):
+            frame = Frame(drawing, x, y, flip)
+            ports, active = draw_unit(frame, device, 1)
+            for net, px, py in ports:
+                riser(net, *frame.point(px, py), not flip)
+
+        # Body tap along the row's outer side, the PMOS in its own well
+        frame = Frame(drawing, 0.0, y, flip)
+        net, px, py = draw_tap(frame, "p" if flip else "n", 0.3, INJ_ROW_END, devices[0].body)
+        riser(net, *frame.point(px, py), not flip)
+        if flip:
+            frame.rect(NWELL, 0.0, TAP[0] - 0.3, INJ_ROW_END + 0.35, max(device.width for device in devices) + 0.35)
+
+    # Capacitor east of the rows, centred on the channel; the plate track ends on its Metal5 bottom
+    middle = INJ_CHANNEL + len(INJ_TRACKS) * TRACK_PITCH / 2
+    bottom = middle - INJ_CAP / 2
+    drawing.capacitor(INJ_CAP, INJ_CAP_X, bottom)
+    via_x = INJ_CAP_X - 2.0
+    drawing.square(VIA4, via_x, track["plate"], CUT)
+    drawing.rect(METAL5, via_x - 1.0, track["plate"] - 1.0, INJ_CAP_X, track["plate"] + 1.0)
+    spans["plate"][1] = max(spans["plate"][1], via_x)
+
+    # SUM: one TopMetal2 pin on the capacitor's top plate
+    centre_x, centre_y = INJ_CAP_X + INJ_CAP / 2, middle
+    drawing.topvia2(centre_x, centre_y)
+    drawing.pin(TOPMETAL2, "sum", centre_x - 1.5, centre_y - 1.5, centre_x + 1.5, centre_y + 1.5)
+
+    # Tracks between the outermost points that they join, each port pinned at the west edge
+    for net in INJ_TRACKS:
+        low, high = spans[net]
+        y = track[net]
+        drawing.rect(METAL4, low - 0.25, y - TRACK / 2, high + 0.25, y + TRACK / 2)
+        if net in INJ_PORTS:
+            drawing.pin(METAL4, net, low - 0.25, y - TRACK / 2, low + 0.75, y + TRACK / 2)
 
 
 def resistor_cell(layout, name, width, length):
@@ -1365,8 +1432,8 @@ def draw_bias(drawing):
 
 
 def write_block_schematics(folder):
-    # Write the bias and injector schematics for LVS, without their wire loads
-    for name, source in (("bias", BIAS_SPICE), ("injector", INJECTOR_SPICE)):
+    # Write the bias schematic for LVS, without its wire loads; the injector's is spice/injector.spice
+    for name, source in (("bias", BIAS_SPICE),):
         with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
             handle.write(f"* {name} for LVS, {source} without wire loads\n")
             handle.write("\n".join(without_loads(source)) + "\n")
@@ -1401,11 +1468,11 @@ def main():
     write_lvs_schematics(folder)
     print(f"draw_core: wrote the schematics for LVS, {SWITCH}.spice, core_ota.spice, {BANK}.spice and core.spice in {folder}")
 
-    print(f"draw_core: reading {BIAS_SPICE} and {INJECTOR_SPICE}")
+    print(f"draw_core: reading {BIAS_SPICE}; drawing the injector of {INJECTOR_SPICE}")
     write_cell("bias", draw_bias, os.path.join(folder, "bias.gds"))
     write_cell("injector", draw_injector, os.path.join(folder, "injector.gds"))
     write_block_schematics(folder)
-    print(f"draw_core: wrote the schematics for LVS, bias.spice and injector.spice in {folder}")
+    print(f"draw_core: wrote the schematic for LVS, bias.spice, in {folder}")
 
 
 main()

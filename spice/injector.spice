@@ -17,7 +17,6 @@ xp2 inj_d inj_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpt plate inj_d tpin vdd sg13_lv_pmos w=0.6u l=1u
 xnr plate inj_d vrefn vss sg13_lv_nmos w=0.3u l=1u
 
-* estimated wire loads
-xwp plate vss cparasitic c=3f
-xwd inj_d vss cparasitic c=2f
+* No estimated wire loads: the cell is drawn (scripts/draw_core.py, draw_injector), this file is its
+* LVS schematic, and every bench simulates its extraction.
 .ends injector
