@@ -109,7 +109,7 @@ The code range is two units times the 0.5 V reservoir step, 600 fC at the typica
 Test mode
 ---------
 
-Raise TEST_EN before tick 0 of a frame. The injector's 0.25 pF plate then steps from TPIN to VREFN when INT starts and draws about 250 fC out of SUM, the photodiode stays dumped, and OUT is gated to ATEST for the INT window. The expected charge is Cinj times (TPIN - VREFN), with Cinj from the kit's cap_cmim formula at the corner (area and perimeter terms). Because the bank is MIM too, the code is nearly the same at every corner (about 455).
+Raise TEST_EN before tick 0 of a frame. The injector's 0.25 pF plate then steps from TPIN to VREFN when INT starts and draws about 250 fC out of SUM, the photodiode stays dumped, and OUT is gated to ATEST for the INT window. The expected charge is Cinj times (TPIN - VREFN), with Cinj from the kit's cap_cmim formula at the corner (area and perimeter terms). The drawn capacitor's extracted edge adds 1.0 fF between its plates, so the injector delivers 1.0 fC (0.4%) more at each corner. Because the bank is MIM too, the code is nearly the same at every corner (459, 445 and 463 at tt, slow and fast, ``signoff sim`` of the channel bench on the circuits of commit f1fde4f).
 
 Power-up and reset
 ------------------
@@ -119,7 +119,7 @@ Hold RST_N low for 5 us after the supply ramp, so that the bias settles. While R
 Results
 -------
 
-Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator, injector and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). Every figure in the table comes from the CI run of commit 8a917da (2026-12-23).
+Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). Every figure in the table comes from the CI run of commit 8a917da (2026-12-23), apart from the test-charge error, which comes from ``signoff sim`` of the channel bench at each corner on the circuits of commit f1fde4f (2026-12-24) with the drawn injector extracted as well.
 
 .. list-table::
    :header-rows: 1
@@ -139,10 +139,10 @@ Each figure names where it comes from: the extracted core (the drawn core extrac
      - extracted core
    * - Test-charge error (LSB)
      - 8
-     - 1.59
-     - 0.40
+     - 2.41
+     - 2.95
      - 6.18
-     - extracted core
+     - extracted core and injector
    * - DNL, worst over all codes (LSB)
      - 0.9
      - 1.87

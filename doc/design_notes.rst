@@ -460,3 +460,14 @@ Each block's shortest bench ran at the crossings of the supply, temperature and 
      - 0.0032
 
 Five rows are missed there. Three of them are the slow-corner misses of the channel's own table, which the cold crossings make worse: switch_ron, share_settling and the PMOS booster margin (39.2 degrees at tt, 1.14 V, -40 C with cap bcs). The switch's boost on VREF2 leaves only about 0.6 V of gate drive at 0.6 to 0.85 V, and cap bcs shrinks the boost capacitor against the gate node, so the small boost falls from 0.67 to 0.62 V and its resistance more than doubles (6.6 kohm at ss with passives bcs). The other two were probed in working copies of their benches in the earlier run and read the same now. The OTA loses gain at the top of the swing when fast, hot and at 1.14 V: at OUT 0.86 V the output PMOS cascode has only 93 mV across it, because the fold nodes sit 0.19 V below vdd when hot and the PMOS booster holds f2 30 mV under f1. Widening the cascode-gate bias device made it worse (58.3 dB), so a replica-biased cascode gate is needed. The integrate margin falls to 54.5 degrees when cold with cap bcs, because the smaller Cf and CL move the unity-gain frequency from 88 to 103 MHz against an unchanged phase curve; 100 fF more on OUT gave 55.7 degrees in a probe. Each miss is listed in signoff/pending.
+
+Test injector
+-------------
+
+The injector was first drawn by the generic block drawer, which gave SUM a Metal4 track beside the plate's track and under the capacitor. Its extraction (``signoff extract signoff/core_parts.toml injector``) coupled the plate to SUM by 5.13 fF and inj_d to SUM by 0.96 fF. The channel's configuration gave a layout key to the core only, so the test frame simulated the schematic injector, whose estimated wire loads went to vss, and no bench saw the coupling. With the injector's layout key added, ``signoff sim`` of the channel bench at fast (circuits of commit c9771ca with that key, 2026-12-24) read the test frame at 467 against 457.0 from the line through the 10 and 490 fC frames: 10.18 LSB against at most 8, the other six codes unchanged.
+
+Into a SUM held at 0.60 V by a source, with the plate stepped from TPIN to VREFN, that drawing delivered 279.0, 254.2 and 229.4 fC at slow, tt and fast against 274.8, 250.2 and 225.4 fC from the schematic: 4.0 to 4.2 fC more, which does not follow the MIM corner (an ngspice deck of the injector alone with one plate step at each corner, run outside signoff and not committed, 2026-12-24).
+
+The injector is now drawn by hand (scripts/draw_core.py, draw_injector): each device at its own column, each riser and track drawn in the script, and SUM only the capacitor's top plate with one TopMetal2 pin over it, the capacitor 4 um clear of every other net. No shield was needed, since nothing but the capacitor's own plates lies near SUM. The extracted cell couples the plate to SUM by 1.02 fF and inj_d by 0.01 fF; a lone cmim PCell of the same size, extracted the same way, shows the same 1.02 fF between its own plates (the top plate's edge over the bottom plate's enclosure), so the drawing adds nothing to the capacitor's own. The same deck reads 275.9, 251.1 and 226.4 fC, 1.0 fC (0.4%) above the schematic at each corner. spice/injector.spice is the cell's hand-written LVS schematic and carries no wire loads.
+
+``signoff sim`` of the channel bench on the circuits of commit f1fde4f, with the core and the injector extracted (2026-12-24), read the test frame at 459, 445 and 463 at tt, slow and fast, 2.41, 2.95 and 6.18 LSB from the line; with the schematic injector the CI run of commit 8a917da had read 455, 443 and 463 (1.59, 0.40 and 6.18 LSB). The six charges read the same codes at tt and fast as in that CI run, and 763, 47, 471, 190, 615 and 331 at slow (fit error 5.6 LSB, 6.8 before). About 1.7 codes of the 4-code move at tt are the capacitor's 1.0 fC; the other 2.3 codes have not been traced, and the test frame was not probed tick by tick.

@@ -143,3 +143,8 @@ The first transistor channel was probed node by node at the slow corner, and the
      - high
      - The per-bit charge and V0 drift budgets of rows 14 and 17. The model carries the measured offset between bit 1 and the later bits.
      - ``make msb-sweep`` sweeps single-burst frames across the transition in quarter-LSB steps and prints the widths of codes 509 to 514, recorded outside CI.
+   * - 21
+     - Test mode at fast with the drawn injector: SUM's track ran beside the plate's (5.1 fF), so the test frame read 10.2 LSB off.
+     - high
+     - SUM is the capacitor's top and one pin over it.
+     - Row test_charge, injector extracted.

@@ -43,13 +43,13 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. The transistor rows that it shares with the CI runs of commits 87e04ce and 7a9f210 read the same there, except v0_sample, and the model's rows the same as `signoff sim` of the model bench on the circuits of 7a9f210. That run ended SIGNOFF FAIL only because the model's planted fault was not yet listed in signoff/pending (signoff counts it as able to catch nothing while row dnl fails without it), which the next commit lists. Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. The transistor rows that it shares with the CI runs of commits 87e04ce and 7a9f210 read the same there, except v0_sample, and the model's rows the same as `signoff sim` of the model bench on the circuits of 7a9f210. That run ended SIGNOFF FAIL only because the model's planted fault was not yet listed in signoff/pending (signoff counts it as able to catch nothing while row dnl fails without it), which the next commit lists. Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The row test_charge comes instead from `signoff sim` of the channel bench at each corner on the circuits of commit f1fde4f (2026-12-24), in which the drawn injector is extracted too; that run read the other rows of the channel bench as in the table, apart from linearity at slow (5.6 LSB). The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt (fit error, whole channel, extracted core) | at most 1.5 LSB | 2.6 | | | pending |
 | linearity (fit error, extracted core) | at most 1.5 LSB | 2.6 | 6.8 | 6.4 | pending |
-| test_charge (extracted core) | at most 8 LSB | 1.59 | 0.40 | 6.18 | met |
+| test_charge (extracted core and injector) | at most 8 LSB | 2.41 | 2.95 | 6.18 | met |
 | power (extracted core) | at most 1.7 mW | 0.672 | | | met |
 | pm_integrate | at least 55 deg | 60.6 | 60.2 | 59.8 | met |
 | pm_transfer | at least 55 deg | 70.1 | 70.1 | 69.2 | met |
@@ -87,7 +87,7 @@ The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a cl
 | dnl_11bit (model, stretch) | at most 1 LSB | 3.74 | 9.17 | 1.25 | stretch, missed |
 | rate_2msps (extracted core, stretch) | at most 1.5 LSB | 7.2 | | | stretch, missed |
 
-In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The model reads the extracted core at each corner: its DNL is set by the offset that bits 2 to 10 see at their strobes against bit 1 (doc/design_notes.rst, Strobe after the join), and its noise misses at fast by 0.07 LSB (Noise at the fast corner). The sequencer's flow routes it on a 135 x 135 um block with 366 cells, and the sequencer draws 1.36 mW at 200 MHz (typical Liberty), so the IP with its logic draws 2.03 mW against the specification's 1.7 mW (item total_power). The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 455 for the test frame; 764, 47, 471, 190, 615, 327 and 443 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast. The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught. The model's planted fault (unit C1 drawn 19.8 um square, tests/faults/model_unit_size_slip.patch) makes C1 591.2 fF against 603.2 fF and leaves a missing code at tt (`signoff sim` of the model bench on a patched copy, before the strobe offset was in the model), so row dnl fails with it. Row dnl also fails without it, so signoff counts the fault as able to catch nothing, and it stands in signoff/pending until dnl is met.
+In the three mismatch samples the overload deck read 30, 875, 1023 and 30; 30, 875, 1023 and 30; and 39, 883, 1023 and 39 for zero, 500 fC, 1000 fC and zero. The model reads the extracted core at each corner: its DNL is set by the offset that bits 2 to 10 see at their strobes against bit 1 (doc/design_notes.rst, Strobe after the join), and its noise misses at fast by 0.07 LSB (Noise at the fast corner). The sequencer's flow routes it on a 135 x 135 um block with 366 cells, and the sequencer draws 1.36 mW at 200 MHz (typical Liberty), so the IP with its logic draws 2.03 mW against the specification's 1.7 mW (item total_power). The channel read codes 862, 51, 535, 215, 699 and 375 at tt for 490, 10, 298, 106, 394 and 202 fC, and 459 for the test frame; 763, 47, 471, 190, 615, 331 and 445 at slow; 951, 55, 599, 239, 771, 415 and 463 at fast (`signoff sim` of the channel bench on the circuits of commit f1fde4f, with the drawn injector extracted). The endpoints of the fit at 10 and 490 fC move by four codes between runs that differ by a few tenths of a femtocoulomb (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs), and with them the line that the test frame is judged against. With the schematic core and its earlier wire-load estimates (3 to 10 fF where the drawing has 87 to 380 fF) the channel had read 0.6 LSB at tt. Both planted faults of the channel's configuration (a start-up device with its gate tied off, and a sequencer that discharges the wrong reservoir) were caught. The model's planted fault (unit C1 drawn 19.8 um square, tests/faults/model_unit_size_slip.patch) makes C1 591.2 fF against 603.2 fF and leaves a missing code at tt (`signoff sim` of the model bench on a patched copy, before the strobe offset was in the model), so row dnl fails with it. Row dnl also fails without it, so signoff counts the fault as able to catch nothing, and it stands in signoff/pending until dnl is met.
 
 The core (ota, capbank, Cf, CL and the reset switch) is drawn by scripts/draw_core.py and judged by signoff/core.toml, and its parts (the capacitor array, the bootstrapped switch, the OTA and the bank's switches) by signoff/core_parts.toml. In the run named above both configurations reach SIGNOFF PASS: the core passes the kit's DRC and LVS, is 0.208 mm2, and its six top plates carry 174.8 fF of wiring each with a spread of 0.037 fF, counting any piece of metal that no device ties in series with its own capacitance. The planted layout fault (a plate trim typed 3.2 um instead of 32.0 um) was caught. Probing the extracted core tick by tick found two layout faults and three circuit faults, each fixed (doc/design_notes.rst, Drawn core in the channel and Release of the reservoirs): two shield lines tied to nothing beside t4 and t6, bank drivers that released the boost before the gate's discharge path let go, boost capacitors sized for a gate node a third as large as the drawn one, bottom plates let go on the same edge as their tops, and bottom gates whose impedance differed between VREFN and VREFP.
 
