@@ -32,7 +32,7 @@ Pins
      - Test-charge level, 1.10 V. In test mode the injector's plate rests at TPIN and steps to VREFN when INT starts.
    * - ATEST
      - analog out
-     - The integrator's output through a 100 kohm resistor during INT in test mode, for a tester load up to 50 pF. Open otherwise.
+     - The integrator's output through a 100 kohm resistor during INT in test mode, for a tester load up to 50 pF. The pin settles with 100 kohm times that load (5 us at 50 pF), so within one INT window it follows only part of OUT's swing. Open otherwise.
    * - CLK
      - digital in
      - 200 MHz, one tick a period
