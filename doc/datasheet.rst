@@ -119,7 +119,7 @@ Hold RST_N low for 5 us after the supply ramp, so that the bias settles. While R
 Results
 -------
 
-Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). Every figure in the table comes from the CI run of commit 8a917da (2026-12-23), apart from the test-charge error, which comes from ``signoff sim`` of the channel bench at each corner on the circuits of commit f1fde4f (2026-12-24) with the drawn injector extracted as well.
+Each figure names where it comes from: the extracted core (the drawn core extracted from its layout, with the bias, comparator and switches outside the core as schematics), a block schematic, or the model. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). Every figure in the table comes from the CI run of commit 8a917da (2026-12-23), apart from the test-charge error and the model's agreement, which come from the CI run of commit 3e2d27f (2026-12-24) with the drawn injector extracted as well (the test-charge errors are the same as in ``signoff sim`` of the channel bench on the circuits of commit f1fde4f).
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +164,9 @@ Each figure names where it comes from: the extracted core (the drawn core extrac
    * - Model against transistors (LSB)
      - 1.0
      - 3.2
-     - 6.6
+     - 6.0
      - 6.4
-     - extracted core and model
+     - extracted core and injector, model
    * - OTA phase margin, integration (deg)
      - 55
      - 60.6

@@ -43,7 +43,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, and th
 
 ## Results
 
-The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. The transistor rows that it shares with the CI runs of commits 87e04ce and 7a9f210 read the same there, except v0_sample, and the model's rows the same as `signoff sim` of the model bench on the circuits of 7a9f210. That run ended SIGNOFF FAIL only because the model's planted fault was not yet listed in signoff/pending (signoff counts it as able to catch nothing while row dnl fails without it), which the next commit lists. Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The row test_charge comes instead from `signoff sim` of the channel bench at each corner on the circuits of commit f1fde4f (2026-12-24), in which the drawn injector is extracted too; that run read the other rows of the channel bench as in the table, apart from linearity at slow (5.6 LSB). The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
+The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23), which runs `signoff run` on signoff/core_parts.toml, signoff/nep_monitor_adc.toml and signoff/core.toml. The transistor rows that it shares with the CI runs of commits 87e04ce and 7a9f210 read the same there, except v0_sample, and the model's rows the same as `signoff sim` of the model bench on the circuits of 7a9f210. That run ended SIGNOFF FAIL only because the model's planted fault was not yet listed in signoff/pending (signoff counts it as able to catch nothing while row dnl fails without it), which the next commit lists. Every bench that holds the core (channel, overload, transfer settling, core loop, the model's block benches, agreement, 2 MS/s) simulates the core extracted from its layout. The rows test_charge and model_agreement come instead from the CI run of commit 3e2d27f (2026-12-24), in which the drawn injector is extracted too; `signoff sim` of the channel bench at each corner on the circuits of commit f1fde4f read the same channel figures. In that CI run the other rows read as in the table, apart from linearity at slow (5.6 LSB) and model_agreement at slow (6.0 LSB, 6.6 before). The block benches of the OTA, the capacitor bank, the bootstrapped switch and the comparator (settle, share settling, bit charge, switch, OTA gain and loops, comparator kickback) simulate their schematics, which carry the drawn wire loads. The channel's verdict is SIGNOFF OPEN: the rows marked pending, and the parts not built yet, stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The figures below come from the CI run of commit 8a917da (`bash .ci/run` on a cl
 | dnl (model) | at most 0.9 LSB | 1.87 | 4.59 | 1.00 | pending |
 | dnl_mismatch (model, 10 mismatch samples) | at most 0.9 LSB | 5.23 | | | pending |
 | noise (model, .noise and kT/C) | at most 0.7 LSB | 0.632 | 0.514 | 0.771 | pending at fast |
-| model_agreement (extracted core and model) | at most 1 LSB | 3.2 | 6.6 | 6.4 | pending |
+| model_agreement (extracted core and model) | at most 1 LSB | 3.2 | 6.0 | 6.4 | pending |
 | sequencer_route (violations) | 0 | 0 | | | met |
 | sequencer_setup (slow and fast, 5% derate) | at least 0 ns | 0.041 | | | met |
 | sequencer_hold (slow and fast, 5% derate) | at least 0 ns | 0.110 | | | met |
@@ -138,7 +138,7 @@ The channel bench simulates 7.32 us (power-up, the reset lead-in and seven frame
 
 ## CI time
 
-The CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 69.1 min of wall time and 28,300 s of CPU on 8 cores. The sequencer's flow took 325 s of it. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner on one thread, and beside it run the agreement bench (six one-thread frames at each corner), the 2 MS/s bench, the model bench in three corners and ten mismatch samples, the overload deck in three samples and signoff/core.toml. The CI run of commit 87e04ce, before the model, the agreement bench, the flow and the 2 MS/s bench, took 43.5 min and 16,200 s. The CI run of commit 58d54f3, which lists the model's fault as pending and changes nothing else that runs, exited 0 in 64.2 min with 26,300 s of CPU (`make test` 3839 s), with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN.
+The CI run of commit 8a917da (`bash .ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, 2026-12-23) took 69.1 min of wall time and 28,300 s of CPU on 8 cores. The sequencer's flow took 325 s of it. Both goals are missed (item ci_time in signoff/pending): 30 min of wall time on 8 cores, and about 10,000 s of CPU so that the run fits 120 min on a machine with 2 cores. The seven-frame channel bench on the extracted core takes about 38 min at each corner on one thread, and beside it run the agreement bench (six one-thread frames at each corner), the 2 MS/s bench, the model bench in three corners and ten mismatch samples, the overload deck in three samples and signoff/core.toml. The CI run of commit 87e04ce, before the model, the agreement bench, the flow and the 2 MS/s bench, took 43.5 min and 16,200 s. The CI run of commit 58d54f3, which lists the model's fault as pending and changes nothing else that runs, exited 0 in 64.2 min with 26,300 s of CPU (`make test` 3839 s), with signoff/core_parts.toml and signoff/core.toml at SIGNOFF PASS and signoff/nep_monitor_adc.toml at SIGNOFF OPEN. The CI run of commit 3e2d27f, with the drawn injector extracted in every bench that holds it, exited 0 with the same three verdicts in 87.7 min and 35,500 s of CPU (`make test` 5246 s, 2026-12-24); where the extra CPU time went has not been measured.
 
 ## Model
 
