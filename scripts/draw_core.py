@@ -1340,7 +1340,7 @@ def draw_injector(drawing):
     for devices, y, flip in ((INJ_NMOS, 0.0, False), (INJ_PMOS, pmos_base, True)):
         for device, x in zip(devices, INJ_X):
             frame = Frame(drawing, x, y, flip)
-            ports, active = draw_unit(frame, device, 1)
+            ports, _ = draw_unit(frame, device, 1)
             for net, px, py in ports:
                 riser(net, *frame.point(px, py), not flip)
 
@@ -1433,10 +1433,9 @@ def draw_bias(drawing):
 
 def write_block_schematics(folder):
     # Write the bias schematic for LVS, without its wire loads; the injector's is spice/injector.spice
-    for name, source in (("bias", BIAS_SPICE),):
-        with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
-            handle.write(f"* {name} for LVS, {source} without wire loads\n")
-            handle.write("\n".join(without_loads(source)) + "\n")
+    with open(os.path.join(folder, "bias.spice"), "w") as handle:
+        handle.write(f"* bias for LVS, {BIAS_SPICE} without wire loads\n")
+        handle.write("\n".join(without_loads(BIAS_SPICE)) + "\n")
 
 
 def write_cell(name, draw, path):
